@@ -1,0 +1,47 @@
+# ==============================================================================
+# Makefile  Quadrature ring VCO
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/qvco.toml
+CORNER  ?= tt
+ITUNE   ?= 200u
+
+.PHONY: all setup build test vco signoff pending clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Set-up and build
+# ------------------------------------------------------------------------------
+
+setup:
+	apt-get update -qq
+	apt-get install -y -qq --no-install-recommends make patch
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+build:
+	$(PYTHON) -m compileall -q measure benches
+	signoff validate $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Tests and runs
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+vco:
+	signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE)
+	$(PYTHON) -m measure.vco_figures --vdd $$(sed -n 's/^\.param vdd=//p' build/signoff/qvco.sim.vco/spec/vco/*/run.sp | head -n 1) \
+	  --table $$(ls -d build/signoff/qvco.sim.vco/spec/vco/*/ | head -n 1)waves.txt \
+	  --figures freq,divide_ratio,startup,duty,quadrature
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

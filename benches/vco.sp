@@ -1,0 +1,58 @@
+vco: whole quadrature VCO from enable, frequency, divide ratio and start-up
+* ==============================================================================
+* vco.sp  Whole VCO at one tuning current
+* ==============================================================================
+
+.include cells/qvco.spice
+.include cells/qvco_core.spice
+.include cells/qvco_bias.spice
+.include cells/qvco_ring.spice
+.include cells/qvco_prescaler.spice
+
+.param itune = 200u
+.param tstop = {itune > 99u ? 60n : 480n}
+
+* supplies: the IP alone on vdd, so its current is the IP's power
+Vdd  vdd  0 {vdd}
+Vddl vddl 0 {vdd}
+
+* tuning current: ideal sink behind 1 Mohm and 1 pF
+Iitune itune 0 {itune}
+Ritune itune 0 1meg
+Citune itune 0 1p
+
+* enable through a buf_2, 100 ps edges
+Ven enin 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+XENB enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
+
+XDUT itune en ck0 ck90 ck180 ck270 ckdiv vdd 0 qvco
+
+* phase loads: clkbuf_4 and 20 fF each
+XL0   ck0   0 0 vddl vddl l0   sky130_fd_sc_hd__clkbuf_4
+XL90  ck90  0 0 vddl vddl l90  sky130_fd_sc_hd__clkbuf_4
+XL180 ck180 0 0 vddl vddl l180 sky130_fd_sc_hd__clkbuf_4
+XL270 ck270 0 0 vddl vddl l270 sky130_fd_sc_hd__clkbuf_4
+CL0   ck0   0 20f
+CL90  ck90  0 20f
+CL180 ck180 0 20f
+CL270 ck270 0 20f
+
+* ckdiv into a flip-flop clock pin
+XFF ckdiv 0 0 0 vddl vddl ffq sky130_fd_sc_hd__dfxtp_1
+
+.option trtol=1
+.tran 10p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save i(vdd) v(en) v(ck0) v(ck90) v(ck180) v(ck270) v(ckdiv)
++ v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n)
++ v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.vbn) v(xdut.vbn_ring) v(itune)
+run
+wrdata waves.txt i(vdd) v(en) v(ck0) v(ck90) v(ck180) v(ck270) v(ckdiv)
++ v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n)
++ v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.vbn) v(xdut.vbn_ring) v(itune)
+.endc
+.end

@@ -1,0 +1,43 @@
+* ==============================================================================
+* qvco_delay_cell.spice  Source-coupled delay cell, symmetric loads
+* ==============================================================================
+* Devices at L = 0.15 um unless noted. A load half (diode plus Vbp device) is
+* two copies of the input diode, so the tail settles at twice the tuning current.
+
+.subckt qvco_delay_cell inp inn outp outn kickp kickn vbp vbn vdd vss
+
+* input pair
+XMINP outn inp  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* 4 um: on-side drop under 0.15 V at 400 uA, ss_cold, keeps the tail in saturation
+XMINN outp inn  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* tail
+XMTAIL tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+* minimum L keeps the gate line small, so little charge is taken from vbn at
+* enable; 6 um keeps the tail saturated at 400 uA, ss_cold
+
+* symmetric load, outn side
+XMDN  outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+* equal to the input diode: Vsg at the low level is the input diode's own
+XMBN  outn vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* symmetric load, outp side
+XMDP  outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMBP  outp vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* start-up kick, one on each output
+XMKP  outp kickp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* out-pulls the whole tail current of the load at any corner
+XMKN  outn kickn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* every node gets one, so the phases see equal loads
+
+.ends qvco_delay_cell

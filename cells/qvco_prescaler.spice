@@ -1,0 +1,25 @@
+* ==============================================================================
+* qvco_prescaler.spice  Divide-by-16 prescaler, two TSPC divide-by-4 stages
+* ==============================================================================
+
+.subckt qvco_prescaler ck ckdiv vdd vss
+
+* ------------------------------------------------------------------------------
+* Divider stages
+* ------------------------------------------------------------------------------
+
+Xfirst  ck      quarter vdd vss qvco_tspc_div4
+Xsecond quarter sixteenth vdd vss qvco_tspc_div4
+
+* ------------------------------------------------------------------------------
+* Output buffer
+* ------------------------------------------------------------------------------
+
+* The buffer keeps the counter clock wire off the ring inverter of the second
+* stage, whose output also feeds that stage's own data input.
+Xbuf1_p buffered  sixteenth vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the stage output
+Xbuf1_n buffered  sixteenth vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of buf1_p
+Xbuf2_p ckdiv     buffered  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ about 100 ps edges into 12 fF at ss
+Xbuf2_n ckdiv     buffered  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ half of buf2_p
+
+.ends qvco_prescaler

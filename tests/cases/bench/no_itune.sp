@@ -1,0 +1,3 @@
+template without its tuning parameter
+.param tstop = 45n
+.end
