@@ -8,6 +8,7 @@ CORNER  ?= tt
 ITUNE   ?= 200u
 
 .PHONY: all setup build test vco signoff pending clean
+SETUP   := build/setup.done
 
 all: build
 
@@ -15,12 +16,15 @@ all: build
 # Set-up and build
 # ------------------------------------------------------------------------------
 
-setup:
+setup: $(SETUP)
+
+$(SETUP):
 	apt-get update -qq
 	apt-get install -y -qq --no-install-recommends make patch
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	mkdir -p $(dir $@) && touch $@
 
-build:
+build: $(SETUP)
 	$(PYTHON) -m compileall -q measure benches
 	signoff validate $(CONFIG)
 
@@ -28,10 +32,10 @@ build:
 # Tests and runs
 # ------------------------------------------------------------------------------
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-vco:
+vco: $(SETUP)
 	signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE)
 	$(PYTHON) -m measure.vco_figures --vdd $$(sed -n 's/^\.param vdd=//p' build/signoff/qvco.sim.vco/spec/vco/*/run.sp | head -n 1) \
 	  --table $$(ls -d build/signoff/qvco.sim.vco/spec/vco/*/ | head -n 1)waves.txt \

@@ -27,6 +27,14 @@ XP2  sw   mir vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 * small mirror pole; mir sits about 1 V below vdd, above the tail node
 
+* keep-alive sinks, equal in both branches
+XK1  mir  vbn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK2  sw   vbn vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a seventh of the tail keeps the mirror on between edges, so XP2 turns off
+* as fast as it turns on; the two sinks cancel at sw
+
 * hold low while disabled
 XNH  sw   enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -22,10 +22,11 @@ XP2  out inr cs  cs  sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16
 * density fifteen times below the load's: Vsg sits about 0.1 V under Vbp's
 
 * NMOS mirror
-XN1  d1  d1  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2  out d1  vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L = 1 um for gain, Vdsat near 0.1 V lets out reach the lowest vbn
+XN1  d1  d1  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XN2  out d1  vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* d1 must stay 0.2 V under the pair's source with 180 uA a side at ss_hot,
+* 200 uA, else the mirror-side input device drops out of saturation
 
 .ends qvco_ota

@@ -8,15 +8,15 @@
 
 .subckt qvco_phase_lock a b vdd vss
 
-XNA  b  a  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
-XPA  b  a  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA  b  a  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
++ ad=0.22 as=0.22 pd=2.08 ps=2.08
+XPA  b  a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 * half the converter's first inverter: it pulls the late edge, never holds
 * against the early one
-XNB  a  b  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.15 as=0.15 pd=1.58 ps=1.58
-XPB  a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB  a  b  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
++ ad=0.22 as=0.22 pd=2.08 ps=2.08
+XPB  a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 .ends qvco_phase_lock
