@@ -7,7 +7,8 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient. The tuning current for 1 GHz is found on the whole VCO, then
 .noise gives the noise current S_i at the falling node of a switched delay
 cell on the same bias. Each of the 2N = 8 transitions in a period gets the
-thermal timing variance of the ring-oscillator jitter expression,
+thermal timing variance of the ring-oscillator jitter expression (Lecture 27,
+Ring oscillator, section Phase Noise in Ring Oscillator),
 
     sigma_td^2 = S_i t_d / (2 I^2) + k T C / I^2,   t_d = 1 / (2 N f0),
 
@@ -16,6 +17,7 @@ sigma_T^2 = 2N sigma_td^2 and L(df) = sigma_T^2 f0^3 / (2 df^2).
 """
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -104,7 +106,7 @@ def main() -> int:
         return 1
 
     f0 = frequency * 1e9
-    temperature = 273.15 + float(__import__("os").environ.get("SIGNOFF_TEMP", "27"))
+    temperature = 273.15 + float(os.environ["SIGNOFF_TEMP"])
     s_i = (noise_v / impedance) ** 2
     t_d = 1 / (2 * STAGES * f0)
     capacitance = tail * t_d / (0.69 * swing)

@@ -1,3 +1,4 @@
+prescaler: divide ratio of the TSPC prescaler at 2.5, 1 and 0.1 GHz
 * ==============================================================================
 * prescaler.sp  Prescaler division, frequency range and power
 * ==============================================================================
@@ -42,8 +43,7 @@ save ck_norm ckdiv_norm i(vpre) vdd_pre
 * Highest frequency
 * ------------------------------------------------------------------------------
 
-* 2.5 GHz at every corner, which covers the 1.5 GHz asked at the slow and
-* typical corners.
+* 2.5 GHz at every corner, above the fastest ring (2.3 GHz at ff_hot, 200 uA).
 set high_freq = 2.5e9
 let period = 1/$high_freq
 let settle = 24*period

@@ -1,3 +1,4 @@
+prescaler_load: clock-input capacitance of the prescaler and its dummy
 * ==============================================================================
 * prescaler_load.sp  Clock-input capacitance of prescaler and dummy
 * ==============================================================================
@@ -51,7 +52,7 @@ end
 meas tran swing max v(ck_main) from=20n to=24n
 let cin_prescaler_ff = 1e15*main_charge/(4*swing)
 let cin_dummy_ff     = 1e15*dummy_charge/(4*swing)
-let cin_mismatch_pct = 100*(cin_dummy_ff - cin_prescaler_ff)/cin_prescaler_ff
+let cin_mismatch_pct = 100*abs(cin_dummy_ff - cin_prescaler_ff)/cin_prescaler_ff
 echo "cin_prescaler_ff = $&cin_prescaler_ff"
 echo "cin_dummy_ff = $&cin_dummy_ff"
 echo "cin_mismatch_pct = $&cin_mismatch_pct"

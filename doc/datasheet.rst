@@ -106,7 +106,94 @@ Each block is one subcircuit file in ``cells/``.
 5 Characteristics
 =================
 
-CHARACTERISTICS
+The characteristics below are from the sign-off run on the schematic with
+estimated wire loads, over tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
+-40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+   * - Frequency
+     - itune = 20 uA
+     - 0.164
+     - 0.230
+     - 0.358
+     - GHz
+   * - Frequency
+     - itune = 200 uA
+     - 1.197
+     - 1.526
+     - 2.017
+     - GHz
+   * - Tuning current for 1 GHz
+     - 
+     - 
+     - 117.5
+     - 
+     - uA
+   * - Start-up from enable
+     - 20 / 200 uA
+     - 
+     - 11.8 / 1.8
+     - 23.5 / 3.1
+     - ns
+   * - Duty cycle
+     - 1 GHz
+     - 50.1
+     - 51.7
+     - 53.6
+     - %
+   * - Quadrature error, nominal
+     - 1 GHz
+     - 
+     - 0.3
+     - 
+     - deg
+   * - Quadrature error, 10 mismatch samples
+     - 1 GHz, tt
+     - 4.2
+     - 
+     - 14.0
+     - deg
+   * - Supply sensitivity
+     - 800 MHz, 100 mV step
+     - 
+     - 1.5
+     - 3.0
+     - %
+   * - Power
+     - 1 GHz
+     - 
+     - 5.5
+     - 
+     - mW
+   * - Replica loop phase margin
+     - 20 to 200 uA
+     - 88.4
+     - 90
+     - 
+     - deg
+   * - Bias settling after supply ramp
+     - en low
+     - 
+     - 0.024
+     - 0.051
+     - us
+   * - Phase noise at 1 MHz, estimate
+     - 1 GHz
+     - 
+     - -87.9
+     - 
+     - dBc/Hz
+
+The quadrature and supply figures miss their limits of 5 degrees and 2 %, and
+stay open in ``signoff/pending``.
 
 6 Verification
 ==============

@@ -86,8 +86,12 @@ not, and the output inverters add their own difference.
 
 Fix: ``qvco_phase_lock`` ties the first-inverter outputs of each complementary
 pair (0 and 180, 90 and 270, and the dummy pairs) with cross-coupled inverters
-at half strength. Duty is now 50.4 % at ss_cold, 200 uA, and 52.5 % at
-1 GHz, tt.
+at three quarters of the first inverter's strength. At half strength ff_hot
+still read 55.6 % at 1 GHz. Two equal keep-alive sinks in the converter keep
+its mirror from cutting off between edges, which moved the mirror output's
+duty at ff_hot from 60.6 to 59.0 %. At 1 GHz, ff_hot, the outputs now read
+53.6 %; the rest comes from the mirror, which still turns off more slowly than
+it turns on.
 
 1.6 Slow start-up at 20 uA
 --------------------------
@@ -111,7 +115,7 @@ and 20 ns at ff_cold.
 ------------------------------------------
 
 Seen: with ten fixed-seed mismatch samples at 1 GHz, tt, the worst adjacent
-phase error is 1.6 to 13.5 degrees against the 5 degree limit. The ring's own
+phase error is 4.2 to 14.0 degrees against the 5 degree limit (sign-off run). The ring's own
 differential crossings stay within 1 degree of quadrature.
 
 Cause: each converter takes about 200 ps from the ring crossing to its
@@ -125,16 +129,34 @@ set the delay, is needed. The row stays in ``signoff/pending`` with its figure.
 1.8 Supply sensitivity above the target
 ---------------------------------------
 
-Seen: a 100 mV static supply step at 800 MHz, tt, moves the frequency by
-1.7 to 1.9 % (the limit is 2 %, the plan's target 1 %).
+Seen: a 100 mV static supply step at 800 MHz moves the frequency by 1.3 to
+1.5 % at tt and 2.85 and 3.02 % at ss_cold and ff_cold (sign-off run; the
+limit is 2 %, the design target 1 %). Widening the tails to 12 um took ss_cold
+only from 2.9 to 2.6 %, so that change was not kept.
 
-Cause: Vsw and the tail current hold within 0.5 %, but the ring nodes move up
-with vdd, so the NMOS drain junctions on them (input pairs, kick devices and
-converter inputs) are more reverse biased and lose capacitance.
+Cause: Vsw and the replica tail current hold within 0.5 % (ss_cold, 1.62 and
+1.72 V), and the ring nodes keep their levels against vdd. The ring nodes move
+up with vdd, so what they see against the substrate (NMOS drain junctions and
+the gate capacitance of the off input devices) falls. This is the likely
+cause and has not been isolated by a run.
 
 Fix: not yet made. Fewer NMOS junctions on the ring nodes would help.
 
-1.9 Prescaler
+1.9 OTA mirror out of headroom at ss_hot, 200 uA
+------------------------------------------------
+
+Seen: at ss_hot and 200 uA the ring did not start and the replica loop's DC
+gain was -1.4 dB. vrep sat 93 mV under Vbp and the replica tail was in
+triode.
+
+Cause: the OTA carries up to twice the tuning current there (184 uA a side).
+Its 4/1 um NMOS mirror diode then needed 1.33 V, which left the mirror-side
+input device 61 mV across it, so the OTA had no gain.
+
+Fix: the mirror is 8/0.5 um. The loop now has 21 dB of DC gain and 91 degrees
+of phase margin at ss_hot, 200 uA.
+
+1.10 Prescaler
 -------------
 
 - At 0.1 GHz input, ff_hot, the second stage lost counts (ratio 12). A
@@ -158,5 +180,100 @@ periods at about 0.25 GHz.
 3 Corner runs
 =============
 
-The tables below hold the single runs made while designing. CI runs every
-bench again at every corner, and its figures are in the README.
+The tables below are from the sign-off run (``signoff run signoff/qvco.toml``,
+as CI runs it) on the schematic with estimated wire loads. The first table
+holds the vco bench at both tuning ends. fall_residual_pct is how far a falling
+ring node still lies above its low level (Vbp) one stage delay after its
+mid-swing crossing, as a share of the swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f, 20 uA (GHz)
+     - f, 200 uA (GHz)
+     - startup, 20 / 200 uA (ns)
+     - cm_band, 20 / 200 uA (mV)
+     - fall_residual, 20 / 200 uA (%)
+   * - tt
+     - 0.230
+     - 1.526
+     - 11.8 / 1.8
+     - 9.5 / 4.4
+     - 14.4 / 12.3
+   * - ss_cold
+     - 0.164
+     - 1.197
+     - 21.5 / 3.1
+     - 11.4 / 6.7
+     - 12.1 / 6.5
+   * - ss_hot
+     - 0.245
+     - 1.501
+     - 7.8 / 1.4
+     - 6.9 / 10.2
+     - 12.5 / 12.7
+   * - ff_cold
+     - 0.288
+     - 1.714
+     - 23.5 / 1.6
+     - 10.9 / 9.9
+     - 24.0 / 17.2
+   * - ff_hot
+     - 0.358
+     - 2.017
+     - 5.6 / 0.9
+     - 13.2 / 13.9
+     - 15.3 / 16.4
+
+The falling nodes reach Vbp, so the low level is defined, but only ss_cold at
+200 uA is within 10 % of it one stage delay after the crossing. That reading of
+the R1 test is not met and stays in ``signoff/pending``.
+
+The bias_op bench gives the saturation margin (|Vds| - |Vdsat|) of each OTA
+and tail device and the delay cell's differential gain at its balanced point.
+The 20 uA figures are from the sign-off run, the 200 uA figures from single
+``signoff sim`` runs of the same circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, tuning
+     - OTA tail (mV)
+     - OTA pair (mV)
+     - OTA mirror (mV)
+     - Replica tail (mV)
+     - Cell tail at balance (mV)
+     - Gain at balance
+   * - ss_cold, 20 uA
+     - 67
+     - 727 / 632
+     - 658 / 753
+     - 545
+     - 163
+     - 8.25
+   * - ff_hot, 20 uA
+     - 159
+     - 982 / 973
+     - 522 / 531
+     - 1041
+     - 795
+     - 3.20
+   * - ss_cold, 200 uA
+     - -31
+     - 439 / 296
+     - 744 / 885
+     - 145
+     - -35
+     - 7.70
+   * - ff_hot, 200 uA
+     - 23
+     - 623 / 604
+     - 602 / 622
+     - 609
+     - 336
+     - 2.60
+
+The OTA tail is meant to run in triode (Section 1.1), and at ss_cold, 200 uA
+it does. The cell tail at the balanced point is 35 mV into triode at ss_cold,
+200 uA, where the ring still starts in 3.1 ns.

@@ -11,9 +11,8 @@ specification.
 1 Findings
 ==========
 
-The table lists every finding. A test named here exists in the repository; a
-run named here was made once outside CI and its figures are recorded in
-Section 2.
+The table lists every finding. A test or bench named here exists in the
+repository and runs in CI, unless the table says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +95,11 @@ Section 2.
        common mode, settling common mode). The vco bench prints
        ``cm_band_mv`` and ``cm_spread_mv`` at every corner.
 
-2 Runs outside CI
-=================
+2 Runs for R1 to R4
+===================
 
-Each run below was made once with ``signoff sim`` on the schematic with
-estimated wire loads. The figures are those of the runs in
-``doc/design_notes.rst`` Section 3, where the full tables are kept.
-
-The R1/R4 run is the vco bench at 20 and 200 uA at ss_cold and ff_hot. The
-R2/R3 run is the bias_op bench at 20 and 200 uA at ss_cold and ff_hot.
+R1 and R4 are covered by the vco bench at 20 and 200 uA, and R2 and R3 by the
+bias_op and replica_loop benches. All three run at every corner in the
+sign-off run, so the slow cold and fast hot corners that these cases name are
+among them. The figures of that run are in the README (Section 2) and in the
+design notes (Section 3), which also keep the bias_op figures at 200 uA.

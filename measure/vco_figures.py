@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from measure import waveform
-from measure.waveform import WaveformError
+from measure.waveform import InputError, WaveformError
 
 FIGURES = ("freq", "divide_ratio", "startup", "duty", "quadrature", "low_level")
 PHASES  = ("ck0", "ck90", "ck180", "ck270")
@@ -102,6 +102,13 @@ def _freq(table, time, arguments):
 def _divide_ratio(table, time, arguments):
     ck0 = waveform.column(table, arguments.ck0)
     ckdiv = waveform.column(table, arguments.ckdiv)
+
+    # A ring that never runs divides nothing: the ratio reads 0 so that the
+    # function row fails on a figure rather than on a missing one.
+    if len(waveform.crossings(time, ck0, waveform.MID_FRACTION * arguments.vdd)) < 2:
+        _report("divide_ratio", "ck0 does not oscillate, the ratio reads 0")
+        yield "divide_ratio", 0.0, 4
+        return
     yield "divide_ratio", waveform.divide_ratio(
         time, ck0, ckdiv, arguments.vdd, arguments.cycles), 4
 
@@ -140,7 +147,7 @@ def _quadrature(table, time, arguments):
 
 def _low_level(table, time, arguments):
     if not arguments.ring:
-        raise WaveformError("the low level needs the ring nodes (--ring)")
+        raise InputError("the low level needs the ring nodes (--ring)")
     nodes = [waveform.column(table, name) for name in arguments.ring]
     low = float(np.mean(waveform.column(table, arguments.vbp)[-len(time) // 4:]))
     ck0 = waveform.column(table, arguments.ck0)
@@ -171,15 +178,19 @@ def main(argv=None) -> int:
         _report("table", str(error))
         return 1
 
+    # A figure that the circuit does not produce is left out, and its row
+    # fails as unmeasured. A table that lacks a signal is a broken input.
     time = waveform.column(table, "time")
     failed = False
     for figure in arguments.figures:
         try:
             for name, value, digits in MEASURES[figure](table, time, arguments):
                 print(f"{name} = {value:.{digits}f}", flush=True)
-        except WaveformError as error:
+        except InputError as error:
             _report(figure, str(error))
             failed = True
+        except WaveformError as error:
+            _report(figure, str(error))
     return 1 if failed else 0
 
 

@@ -29,6 +29,10 @@ class WaveformError(Exception):
     """A table cannot be read or a figure cannot be measured from it."""
 
 
+class InputError(WaveformError):
+    """The table itself is missing, garbled or lacks a named signal."""
+
+
 # ------------------------------------------------------------------------------
 # Table input
 # ------------------------------------------------------------------------------
@@ -55,38 +59,38 @@ def read_table(path: str | os.PathLike) -> dict[str, np.ndarray]:
                     width = len(names)
                     continue
                 if len(fields) != width:
-                    raise WaveformError(
+                    raise InputError(
                         f"{path} line {number}: {len(fields)} fields, "
                         f"the header names {width}")
                 try:
                     values.extend(map(float, fields))
                 except ValueError:
-                    raise WaveformError(
+                    raise InputError(
                         f"{path} line {number}: non-numeric field") from None
     except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error.strerror}") from None
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
 
     # header
     if names is None:
-        raise WaveformError(f"{path} is empty")
+        raise InputError(f"{path} is empty")
     if names[0].lower() != "time":
-        raise WaveformError(f"{path}: the header does not start with time")
+        raise InputError(f"{path}: the header does not start with time")
     if len({name.lower() for name in names}) != width:
-        raise WaveformError(f"{path}: a column name is repeated")
+        raise InputError(f"{path}: a column name is repeated")
 
     # rows
     data = np.frombuffer(values, dtype=np.float64).reshape(-1, width)
     if not np.all(np.isfinite(data)):
         row = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0])
-        raise WaveformError(f"{path}: data row {row + 1} is not finite")
+        raise InputError(f"{path}: data row {row + 1} is not finite")
     time = data[:, 0]
     step = np.diff(time)
     if np.any(step < 0):
         row = int(np.flatnonzero(step < 0)[0])
-        raise WaveformError(f"{path}: time decreases after data row {row + 1}")
+        raise InputError(f"{path}: time decreases after data row {row + 1}")
     keep = np.concatenate(([True], step > 0))
     if np.count_nonzero(keep) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
+        raise InputError(f"{path}: fewer than two time points")
 
     return {name: np.ascontiguousarray(data[keep, column])
             for column, name in enumerate(names)}
@@ -106,7 +110,7 @@ def column(table: Mapping[str, np.ndarray], name: str) -> np.ndarray:
     for key, values in table.items():
         if key.lower() == name.lower():
             return values
-    raise WaveformError(f"signal {name} is not in the table")
+    raise InputError(f"signal {name} is not in the table")
 
 
 # ------------------------------------------------------------------------------
@@ -299,7 +303,7 @@ def common_mode_mv(time: np.ndarray, ring: Sequence[np.ndarray],
     of the four cells' mean values.
     """
     if len(ring) != 8:
-        raise WaveformError(f"the ring needs 8 nodes, {len(ring)} given")
+        raise InputError(f"the ring needs 8 nodes, {len(ring)} given")
     means = np.array([cycle_means(time, (ring[2 * k] + ring[2 * k + 1]) / 2,
                                   starts, ends)
                       for k in range(4)])
@@ -393,7 +397,7 @@ def startup(time: np.ndarray, enable: np.ndarray, phases: Sequence[np.ndarray],
     # settled common mode
     if ring is not None:
         if len(ring) != 8:
-            raise WaveformError(f"the ring needs 8 nodes, {len(ring)} given")
+            raise InputError(f"the ring needs 8 nodes, {len(ring)} given")
         means = np.array([cycle_means(time, (ring[2 * k] + ring[2 * k + 1]) / 2,
                                       starts, ends)
                           for k in range(4)])

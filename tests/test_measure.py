@@ -408,7 +408,7 @@ def test_cli_withholds_startup_on_common_mode_fault(tmp_path, capsys):
     code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--ring", RING_OPTION,
                              "--figures", "startup,quadrature"])
     output = capsys.readouterr()
-    assert code == 1
+    assert code == 0
     assert figures(output.out) == [("cm_band_mv", 0.0), ("cm_spread_mv", 100.0),
                                    ("quadrature_error_deg", 0.0)]
     assert "differ by 100.0 mV" in output.err
@@ -425,6 +425,19 @@ def test_cli_missing_signals(tmp_path, capsys):
     assert code == 1
     assert figures(output.out) == [("freq_ghz", 1.0)]
     assert "v(ckdiv)" in output.err and "v(ck90)" in output.err
+
+
+def test_cli_dead_ring_reads_zero_ratio(tmp_path, capsys):
+    # No ck0 edge at all: the ratio reads 0 and fails the function row on a
+    # figure; frequency and start-up are left out and fail as unmeasured.
+    table = vco_table(stop=0.0)
+    path = write_table(tmp_path / "waves.txt", table)
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8",
+                             "--figures", "freq,divide_ratio,startup"])
+    output = capsys.readouterr()
+    assert code == 0
+    assert figures(output.out) == [("divide_ratio", 0.0)]
+    assert "freq" in output.err and "startup" in output.err
 
 
 # ------------------------------------------------------------------------------

@@ -40,7 +40,31 @@ prescaler inputs, so every ring node and every phase sees the same load.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below holds every row of the specification as judged by the
+sign-off run (`signoff run signoff/qvco.toml`, the run CI makes), on the
+schematic with estimated wire loads. Worst is the worst value over the five
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and both tuning ends where the
+row has them. No figure is from an extracted layout or from the model yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt, function: divide ratio of the whole circuit | 15.99 to 16.01 | 16.00 | every run | met |
+| freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.197 GHz | ss_cold | met |
+| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.358 GHz | ff_hot | met |
+| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 23.5 ns | ff_cold, 20 uA | met |
+| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 14.0 deg | tt, sample 6 | missed |
+| duty: each phase at 1 GHz | 45 to 55 % | 53.6 % | ff_hot | met |
+| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 3.02 % | ff_cold | missed |
+| power at 1 GHz | at most 10 mW | 5.50 mW | tt | met |
+| loop_stability: replica loop phase margin | at least 45 deg | 88.4 deg | ss_hot, 20 uA | met |
+| bias_startup: bias settling after a supply ramp | at most 2 us | 0.051 us | ff_cold, 20 uA | met |
+| model, counter_bench, counter_count, counter_reset, counter_setup, counter_hold, counter_route | as specified | none | none | not built |
+| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -87.9 dBc/Hz | tt | missed |
+| balanced_gain (own row): cell gain at balance, 20 uA | at least 2 | 3.20 | ff_hot | met |
+
+Frequency runs from 0.164 to 0.358 GHz at 20 uA and from 1.197 to 2.017 GHz at
+200 uA over the corners. The last line of the sign-off run is
+`SIGNOFF OPEN`, because every row that fails stands in `signoff/pending`.
 
 ## 3 Use
 
