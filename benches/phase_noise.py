@@ -69,16 +69,8 @@ def number(text, name):
 
 def main() -> int:
     corner = bench.Corner.from_environment()
-    runs = {}
-
-    def frequency_of(itune):
-        table = bench.run(corner, f"itune_{itune * 1e6:.2f}u", itune, TSTOP)
-        runs[itune] = table
-        return waveform.frequency_ghz(table, corner.vdd)
-
     try:
-        itune, frequency, _ = bench.search(frequency_of, TARGET_GHZ)
-        table = runs[itune]
+        itune, frequency, _, table = bench.search_run(corner, TARGET_GHZ, TSTOP)
         time = waveform.column(table, "time")
         late = time > time[-1] - 10e-9
         node = waveform.column(table, "v(xdut.o0p)")[late]

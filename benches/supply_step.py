@@ -18,10 +18,9 @@ TSTOP      = 50e-9
 def main() -> int:
     corner = bench.Corner.from_environment()
 
-    def frequency(itune, vdd=None, name=None):
-        label = name or f"itune_{itune * 1e6:.2f}u"
-        table = bench.run(corner, label, itune, TSTOP, vdd)
-        return waveform.frequency_ghz(table, vdd or corner.vdd)
+    def frequency(itune, vdd):
+        table = bench.run(corner, f"vdd_{vdd:.2f}", itune, TSTOP, vdd)
+        return waveform.frequency_ghz(table, vdd)
 
     # steps that stay inside the supply range
     steps = [corner.vdd + sign * STEP_V for sign in (-1, 1)]
@@ -29,9 +28,8 @@ def main() -> int:
              if VDD_RANGE[0] - 1e-6 <= vdd <= VDD_RANGE[1] + 1e-6]
 
     try:
-        itune, nominal, _ = bench.search(frequency, TARGET_GHZ)
-        shifts = [(vdd, 100 * (frequency(itune, vdd, f"vdd_{vdd:.2f}") / nominal - 1))
-                  for vdd in steps]
+        itune, nominal, _, _ = bench.search_run(corner, TARGET_GHZ, TSTOP)
+        shifts = [(vdd, 100 * (frequency(itune, vdd) / nominal - 1)) for vdd in steps]
     except (bench.BenchError, waveform.WaveformError) as error:
         print(f"supply_step: {error}", file=sys.stderr)
         return 1

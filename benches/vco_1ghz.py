@@ -16,16 +16,8 @@ PHASES     = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 
 def main() -> int:
     corner = bench.Corner.from_environment()
-    runs = {}
-
-    def frequency_of(itune):
-        table = bench.run(corner, f"itune_{itune * 1e6:.2f}u", itune, TSTOP)
-        runs[itune] = table
-        return waveform.frequency_ghz(table, corner.vdd)
-
     try:
-        itune, frequency, trials = bench.search(frequency_of, TARGET_GHZ)
-        table = runs[itune]
+        itune, frequency, trials, table = bench.search_run(corner, TARGET_GHZ, TSTOP)
         time = waveform.column(table, "time")
         phases = [waveform.column(table, name) for name in PHASES]
         duties = [waveform.duty_pct(time, values, corner.vdd) for values in phases]

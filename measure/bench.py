@@ -156,6 +156,20 @@ def search(frequency_of: Callable[[float], float], target_ghz: float,
     raise BenchError(f"no convergence on {target_ghz} GHz in {MAX_TRIALS} runs")
 
 
+def search_run(corner: Corner, target_ghz: float, tstop: float,
+               start: float = 100e-6) -> tuple[float, float, int, dict]:
+    """search() on whole-VCO runs of tstop; also returns the converged table."""
+    tables = {}
+
+    def frequency_of(itune):
+        table = run(corner, f"itune_{itune * 1e6:.2f}u", itune, tstop)
+        tables[itune] = table
+        return waveform.frequency_ghz(table, corner.vdd)
+
+    itune, frequency, trials = search(frequency_of, target_ghz, start)
+    return itune, frequency, trials, tables[itune]
+
+
 def power_mw(table: dict, vdd: float, cycles: int = 8) -> float:
     """Mean power drawn from the IP's supply over the last whole ck0 cycles."""
     time = waveform.column(table, "time")
