@@ -61,6 +61,8 @@ row has them. No figure is from an extracted layout or from the model yet.
 | model, counter_bench, counter_count, counter_reset, counter_setup, counter_hold, counter_route | as specified | none | none | not built |
 | phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -87.9 dBc/Hz | tt | missed |
 | balanced_gain (own row): cell gain at balance, 20 uA | at least 2 | 3.20 | ff_hot | met |
+| prescaler_range (own row): prescaler alone at 0.1, 1 and 2.5 GHz | 15.99 to 16.01 | 16.00 | every corner | met |
+| prescaler_dummy (own row): dummy input load against the prescaler's | at most 5 % | 2.2 % | ff_hot | met |
 
 Frequency runs from 0.164 to 0.358 GHz at 20 uA and from 1.197 to 2.017 GHz at
 200 uA over the corners. The last line of the sign-off run is
