@@ -233,6 +233,12 @@ sky130_fd_sc_hd__buf_2, loads each phase with a sky130_fd_sc_hd__clkbuf_4 and
    * - phase_noise
      - Estimate from .noise and the thermal jitter expression
      - pn_dbc_hz
+   * - prescaler
+     - Prescaler alone, clocked through a clkbuf_4 at 2.5, 1 and 0.1 GHz
+     - divide_ratio, power_uw
+   * - prescaler_load
+     - Charge into the prescaler's clock input and into its dummy
+     - cin_prescaler_ff, cin_dummy_ff, cin_mismatch_pct
 
 startup_ns runs from en crossing VDD/2 to the start of the first ck0 cycle from
 which every cycle to the end of the run has all four outputs below 10 % and
