@@ -14,6 +14,7 @@ XOTA   sense vbp vbn vbp vdd vss qvco_ota
 XCBN1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCBN2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 1.6 pF: enough that the ring gate line takes a few percent of its charge at
-* enable, small enough that the loop restores it within a few ns
+* enable (3 % at ff_cold, 20 uA), small enough that the loop restores it
+* within about 20 ns
 
 .ends qvco_bias

@@ -9,7 +9,8 @@
 * input pair
 XMINP outn inp  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-* 4 um: on-side drop under 0.15 V at 400 uA, ss_cold, keeps the tail in saturation
+* 4 um: the on-side device works as a switch at 400 uA, which leaves the tail
+* about 0.15 V of margin when switched at ss_cold
 XMINN outp inn  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -17,7 +18,7 @@ XMINN outp inn  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 XMTAIL tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 * minimum L keeps the gate line small, so little charge is taken from vbn at
-* enable; 6 um keeps the tail saturated at 400 uA, ss_cold
+* enable; 6 um keeps the tail saturated at 400 uA, ss_cold, once switched
 
 * symmetric load, outn side
 XMDN  outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
@@ -35,7 +36,7 @@ XMBP  outp vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2
 * start-up kick, one on each output
 XMKP  outp kickp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* out-pulls the whole tail current of the load at any corner
+* sized to pull a node well below its balanced level within the pulse
 XMKN  outn kickn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * every node gets one, so the phases see equal loads

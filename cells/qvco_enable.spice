@@ -40,7 +40,7 @@ XD3N d3 d2     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XD3P d3 d2     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-* three long-channel inverters set a pulse of a few hundred ps, near one stage delay
+* three long-channel inverters set the pulse width
 
 * kick = en_buf and not d3
 XNA1 kickb en_buf nx  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15

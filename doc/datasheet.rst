@@ -62,8 +62,8 @@ f = I / (5.5 C Vsw), with I the tail current and C the node capacitance.
 While en is low the ring's tail gate line is held at vss, the converter tails
 share that line and are off, each converter holds its output low, and the bias
 keeps running. On the rising edge of en the line is switched to Vbn through a
-transmission gate and a one-shot pulls one output of cell 0 low for a few
-hundred picoseconds, so the differential mode starts from a known imbalance.
+transmission gate and a one-shot pulls one output of cell 0 low for a short
+pulse, so the differential mode starts from a known imbalance.
 Every ring node carries an equal kick device.
 
 3.3 Phases and prescaler
