@@ -302,11 +302,19 @@ def common_mode_mv(time: np.ndarray, ring: Sequence[np.ndarray],
     cycle averages of any cell. The spread is the largest minus the smallest
     of the four cells' mean values.
     """
+    return _band_spread_mv(_cell_means(time, ring, starts, ends))
+
+
+def _cell_means(time, ring, starts, ends) -> np.ndarray:
+    """Cycle averages of each cell's common mode, one row a cell."""
     if len(ring) != 8:
         raise InputError(f"the ring needs 8 nodes, {len(ring)} given")
-    means = np.array([cycle_means(time, (ring[2 * k] + ring[2 * k + 1]) / 2,
-                                  starts, ends)
-                      for k in range(4)])
+    return np.array([cycle_means(time, (ring[2 * k] + ring[2 * k + 1]) / 2,
+                                 starts, ends)
+                     for k in range(4)])
+
+
+def _band_spread_mv(means: np.ndarray) -> tuple[float, float]:
     band = np.max(np.ptp(means, axis=1))
     cell_means = means.mean(axis=1)
     spread = np.max(cell_means) - np.min(cell_means)
@@ -396,11 +404,7 @@ def startup(time: np.ndarray, enable: np.ndarray, phases: Sequence[np.ndarray],
 
     # settled common mode
     if ring is not None:
-        if len(ring) != 8:
-            raise InputError(f"the ring needs 8 nodes, {len(ring)} given")
-        means = np.array([cycle_means(time, (ring[2 * k] + ring[2 * k + 1]) / 2,
-                                      starts, ends)
-                          for k in range(4)])
+        means = _cell_means(time, ring, starts, ends)
         final = means[:, -MIN_STEADY_CYCLES:].mean(axis=1, keepdims=True)
         settled = np.all(np.abs(means - final) <= cm_band_limit_mv / 2e3, axis=0)
         good &= settled
@@ -417,8 +421,7 @@ def startup(time: np.ndarray, enable: np.ndarray, phases: Sequence[np.ndarray],
 
     # common mode
     if ring is not None:
-        band, spread = common_mode_mv(time, ring, starts[first_good:],
-                                      ends[first_good:])
+        band, spread = _band_spread_mv(means[:, first_good:])
         result.cm_band_mv, result.cm_spread_mv = band, spread
         if spread > cm_agree_limit_mv:
             result.fault = (f"ring cell common modes differ by {spread:.1f} mV, "
