@@ -12,8 +12,8 @@ XNA  b  a  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 + ad=0.22 as=0.22 pd=2.08 ps=2.08
 XPA  b  a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
 + ad=0.44 as=0.44 pd=3.58 ps=3.58
-* half the converter's first inverter: it pulls the late edge, never holds
-* against the early one
+* three quarters of the converter's first inverter: it pulls the late edge,
+* never holds against the early one
 XNB  a  b  vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
 + ad=0.22 as=0.22 pd=2.08 ps=2.08
 XPB  a  b  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
