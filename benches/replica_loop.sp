@@ -2,10 +2,12 @@ replica_loop: replica bias loop gain and phase margin, loop broken at the OTA in
 * ==============================================================================
 * replica_loop.sp  Replica bias loop stability
 * ==============================================================================
-* The loop is broken at the OTA's replica input, a gate driven from the low
-* impedance of the replica load. The ring hangs on the gate line through the
-* closed enable switch and rests at its balanced point.
+* The loop is broken between the core's vrep and sense ports, at the OTA's
+* replica input, a gate driven from the low impedance of the replica load.
+* The ring hangs on the gate line through the closed enable switch and rests
+* at its balanced point.
 
+.include cells/qvco_core.spice
 .include cells/qvco_bias.spice
 .include cells/qvco_ring.spice
 
@@ -19,15 +21,13 @@ Iitune itune 0 {itune}
 Ritune itune 0 1meg
 Citune itune 0 1p
 
-* bias with the loop broken
-XBIAS itune vbn vrep sense vdd 0 qvco_bias
+* core with the loop broken, ring enabled on the gate line
+XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep sense kick vdd 0
++ qvco_core
+XEN vdd vbn vbn_ring kick enb vdd 0 qvco_enable
 Lbreak vrep sense 1g
 Cinject sense stim 1
 Vstim stim 0 dc 0 ac 1
-
-* enabled ring on the gate line
-XEN vdd vbn vbn_ring kick enb vdd 0 qvco_enable
-XRING o0p o0n o1p o1n o2p o2n o3p o3n itune vbn_ring kick vdd 0 qvco_ring
 
 * estimated wire loads, as at the top level
 CWBP  itune    0 10f

@@ -10,8 +10,8 @@
 XEN   en vbn vbn_ring kick enb vdd vss qvco_enable
 
 * ring and replica bias
-XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep kick vdd vss
-+ qvco_core
+XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep vrep kick
++ vdd vss qvco_core
 
 * phase converters, cells 0 and 2
 XCK0   o0p o0n ck0   lk0   enb vbn_ring vdd vss qvco_converter
