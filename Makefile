@@ -6,7 +6,6 @@ PYTHON  ?= python3
 CONFIG  := signoff/qvco.toml
 CORNER  ?= tt
 ITUNE   ?= 200u
-RING    := v(xdut.o0p),v(xdut.o0n),v(xdut.o1p),v(xdut.o1n),v(xdut.o2p),v(xdut.o2n),v(xdut.o3p),v(xdut.o3n)
 
 .PHONY: all setup build test vco signoff pending clean
 SETUP   := build/setup.done
@@ -37,12 +36,14 @@ test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # signoff sim judges every row of the bench at this one current, rows meant
-# for the other tuning end too, so its exit status is no verdict here.
+# for the other tuning end too, so its verdict goes to the log and only the
+# run itself and its measures decide the exit status.
+VCO_OUT := build/vco
+
 vco: $(SETUP)
-	-signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE)
-	$(PYTHON) -m measure.vco_figures --vdd $$(sed -n 's/^\.param vdd=//p' build/signoff/qvco.sim.vco/spec/vco/*/run.sp | head -n 1) \
-	  --table $$(ls -d build/signoff/qvco.sim.vco/spec/vco/*/ | head -n 1)waves.txt \
-	  --ring '$(RING)' --figures freq,divide_ratio,startup,duty,quadrature,low_level
+	@mkdir -p build
+	@signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE) --out $(VCO_OUT) > $(VCO_OUT).log 2>&1 || true
+	@$(PYTHON) -m measure.main_job $(VCO_OUT)/spec/vco/$(CORNER)_itune_$(ITUNE) --corner $(CORNER) --itune $(ITUNE)
 
 signoff:
 	signoff run $(CONFIG)

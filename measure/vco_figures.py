@@ -89,71 +89,94 @@ def _report(figure: str, message: str) -> None:
 # Figures
 # ------------------------------------------------------------------------------
 
-def _phases(table, arguments):
-    return [waveform.column(table, getattr(arguments, phase)) for phase in PHASES]
+class Run:
+    """One table with its arguments; the start-up is measured once."""
+
+    def __init__(self, table, arguments):
+        self.table = table
+        self.arguments = arguments
+        self.time = waveform.column(table, "time")
+        self._startup = None
+
+    def signal(self, name):
+        return waveform.column(self.table, name)
+
+    def phases(self):
+        return [self.signal(getattr(self.arguments, phase)) for phase in PHASES]
+
+    def startup(self) -> waveform.Startup:
+        if self._startup is None:
+            ring = None
+            if self.arguments.ring:
+                ring = [self.signal(name) for name in self.arguments.ring]
+            self._startup = waveform.startup(
+                self.time, self.signal(self.arguments.en), self.phases(),
+                self.arguments.vdd, ring, self.arguments.cm_band_mv,
+                self.arguments.cm_agree_mv)
+        return self._startup
 
 
-def _freq(table, time, arguments):
-    ck0 = waveform.column(table, arguments.ck0)
-    hertz = waveform.frequency_hz(time, ck0, arguments.vdd, arguments.cycles, "ck0")
+def _freq(run):
+    hertz = waveform.frequency_hz(run.time, run.signal(run.arguments.ck0),
+                                  run.arguments.vdd, run.arguments.cycles, "ck0")
     yield "freq_ghz", 1e-9 * hertz, 4
 
 
-def _divide_ratio(table, time, arguments):
-    ck0 = waveform.column(table, arguments.ck0)
-    ckdiv = waveform.column(table, arguments.ckdiv)
+def _divide_ratio(run):
+    vdd = run.arguments.vdd
+    ck0 = run.signal(run.arguments.ck0)
+    ckdiv = run.signal(run.arguments.ckdiv)
 
     # A ring that never runs divides nothing: the ratio reads 0 so that the
     # function row fails on a figure rather than on a missing one.
-    if len(waveform.crossings(time, ck0, waveform.MID_FRACTION * arguments.vdd)) < 2:
+    if len(waveform.crossings(run.time, ck0, waveform.MID_FRACTION * vdd)) < 2:
         _report("divide_ratio", "ck0 does not oscillate, the ratio reads 0")
         yield "divide_ratio", 0.0, 4
         return
-    yield "divide_ratio", waveform.divide_ratio(
-        time, ck0, ckdiv, arguments.vdd, arguments.cycles), 4
+
+    # The window opens only once the ring has started, so a ckdiv edge made
+    # while the prescaler settles with en low is never counted.
+    result = run.startup()
+    started = result.enable_s + 1e-9 * result.startup_ns
+    yield "divide_ratio", waveform.divide_ratio(run.time, ck0, ckdiv, vdd, started), 4
 
 
-def _startup(table, time, arguments):
-    enable = waveform.column(table, arguments.en)
-    phases = _phases(table, arguments)
-    ring = None
-    if arguments.ring:
-        ring = [waveform.column(table, name) for name in arguments.ring]
-    else:
+def _startup(run):
+    if not run.arguments.ring:
         _report("startup", "no ring nodes given, common-mode check skipped")
-
-    result = waveform.startup(time, enable, phases, arguments.vdd, ring,
-                              arguments.cm_band_mv, arguments.cm_agree_mv)
-    if ring is not None:
+    result = run.startup()
+    if run.arguments.ring:
         yield "cm_band_mv", result.cm_band_mv, 2
         yield "cm_spread_mv", result.cm_spread_mv, 2
     yield "startup_ns", result.startup_ns, 2
 
 
-def _duty(table, time, arguments):
+def _duty(run):
     # The four lines share one name and are read by position, so they are
     # printed together or not at all.
-    values = [waveform.duty_pct(time, signal, arguments.vdd, arguments.cycles, label)
-              for label, signal in zip(PHASES, _phases(table, arguments))]
+    values = [waveform.duty_pct(run.time, signal, run.arguments.vdd,
+                                run.arguments.cycles, label)
+              for label, signal in zip(PHASES, run.phases())]
     for value in values:
         yield "duty_pct", value, 2
 
 
-def _quadrature(table, time, arguments):
-    error = waveform.quadrature_error_deg(time, _phases(table, arguments),
-                                          arguments.vdd, arguments.cycles)
+def _quadrature(run):
+    error = waveform.quadrature_error_deg(run.time, run.phases(),
+                                          run.arguments.vdd, run.arguments.cycles)
     yield "quadrature_error_deg", error, 2
 
 
-def _low_level(table, time, arguments):
+def _low_level(run):
+    arguments = run.arguments
     if not arguments.ring:
         raise InputError("the low level needs the ring nodes (--ring)")
-    nodes = [waveform.column(table, name) for name in arguments.ring]
-    low = float(np.mean(waveform.column(table, arguments.vbp)[-len(time) // 4:]))
-    ck0 = waveform.column(table, arguments.ck0)
-    period = 1 / waveform.frequency_hz(time, ck0, arguments.vdd, arguments.cycles, "ck0")
+    nodes = [run.signal(name) for name in arguments.ring]
+    low = float(np.mean(run.signal(arguments.vbp)[-len(run.time) // 4:]))
+    period = 1 / waveform.frequency_hz(run.time, run.signal(arguments.ck0),
+                                       arguments.vdd, arguments.cycles, "ck0")
     yield "fall_residual_pct", waveform.fall_residual_pct(
-        time, nodes, low, arguments.vdd, period, cycles=arguments.cycles), 2
+        run.time, nodes, low, arguments.vdd, period, cycles=arguments.cycles), 2
 
 
 MEASURES = {
@@ -180,11 +203,15 @@ def main(argv=None) -> int:
 
     # A figure that the circuit does not produce is left out, and its row
     # fails as unmeasured. A table that lacks a signal is a broken input.
-    time = waveform.column(table, "time")
     failed = False
+    try:
+        run = Run(table, arguments)
+    except InputError as error:
+        _report("table", str(error))
+        return 1
     for figure in arguments.figures:
         try:
-            for name, value, digits in MEASURES[figure](table, time, arguments):
+            for name, value, digits in MEASURES[figure](run):
                 print(f"{name} = {value:.{digits}f}", flush=True)
         except InputError as error:
             _report(figure, str(error))

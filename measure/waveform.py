@@ -15,7 +15,7 @@ MID_FRACTION      = 0.5
 LOW_FRACTION      = 0.1
 HIGH_FRACTION     = 0.9
 MIN_PERIODS       = 3
-MIN_DIVIDED       = 2
+DIVIDED_PERIODS   = 2
 MIN_STEADY_CYCLES = 4
 SPACING_LIMIT_DEG = 20.0
 TAIL_LIMIT        = 1.5
@@ -175,24 +175,34 @@ def frequency_ghz(table, vdd: float, name: str = "v(ck0)",
 
 
 def divide_ratio(time: np.ndarray, fast: np.ndarray, slow: np.ndarray,
-                 vdd: float, cycles: int = 8) -> float:
+                 vdd: float, after: float,
+                 periods: int = DIVIDED_PERIODS) -> float:
     """Rising edges of fast per period of slow, over one final window.
 
-    The window spans the last whole periods of the slow signal (cycles of them,
-    or all when the run holds fewer, at least 2). The fast edges are counted
-    from just after the first slow rise up to the last one, so a constant delay
-    between the two signals cancels and a drift of frequency does not enter.
+    The window spans the last periods whole periods of the slow signal and
+    must begin at or after the time after, when the ring has started, so an
+    edge that the slow signal makes while it settles never opens it. A run
+    that does not hold that many periods after it is an error; the window is
+    never shortened. The fast edges are counted from just after the first
+    slow rise up to the last one, so a constant delay between the two signals
+    cancels and a drift of frequency does not enter.
     """
     level = MID_FRACTION * vdd
     slow_rises = crossings(time, slow, level)
-    first, count = _last_periods(slow_rises, cycles, MIN_DIVIDED, "ckdiv")
-    start, stop = slow_rises[first], slow_rises[-1]
+    if len(slow_rises) < periods + 1:
+        raise WaveformError(f"ckdiv has {max(len(slow_rises) - 1, 0)} whole "
+                            f"periods, {periods} needed")
+    start, stop = slow_rises[-periods - 1], slow_rises[-1]
+    if start < after:
+        raise WaveformError(
+            f"the last {periods} ckdiv periods begin {1e9 * (after - start):.2f} ns "
+            f"before the ring has started; the run is too short")
 
     fast_rises = crossings(time, fast, level)
     inside = np.count_nonzero((fast_rises > start) & (fast_rises <= stop))
-    if inside < count:
+    if inside < periods:
         raise WaveformError("ck0 has fewer edges than ckdiv inside the window")
-    return inside / count
+    return inside / periods
 
 
 def duty_pct(time: np.ndarray, values: np.ndarray, vdd: float,

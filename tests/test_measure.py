@@ -13,7 +13,7 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 
-from measure import vco_figures, waveform  # noqa: E402
+from measure import main_job, vco_figures, waveform  # noqa: E402
 from measure.waveform import WaveformError  # noqa: E402
 
 CASES  = REPOSITORY / "tests" / "cases" / "measure"
@@ -221,7 +221,7 @@ def test_divide_ratio(ratio):
     time = grid(3 * ratio * PERIOD + 2e-9)
     fast = clock(time, PERIOD)
     slow = clock(time, ratio * PERIOD, DELAY + 50e-12)
-    assert waveform.divide_ratio(time, fast, slow, VDD) == pytest.approx(ratio, abs=1e-6)
+    assert waveform.divide_ratio(time, fast, slow, VDD, 0.0) == pytest.approx(ratio, abs=1e-6)
 
 
 def test_divide_ratio_ignores_ck0_outside_the_window():
@@ -230,13 +230,54 @@ def test_divide_ratio_ignores_ck0_outside_the_window():
     fast = pulses(time, rises, rises + 0.5e-9)
     slow_rises = rises[10::16] + 50e-12
     slow = pulses(time, slow_rises, slow_rises + 8e-9)
-    assert waveform.divide_ratio(time, fast, slow, VDD) == pytest.approx(16.0, abs=1e-6)
+    assert waveform.divide_ratio(time, fast, slow, VDD, 0.0) == pytest.approx(16.0, abs=1e-6)
 
 
 def test_divide_ratio_needs_two_divided_periods():
     time = grid(30e-9)
     with pytest.raises(WaveformError):
-        waveform.divide_ratio(time, clock(time, PERIOD), clock(time, 16 * PERIOD), VDD)
+        waveform.divide_ratio(time, clock(time, PERIOD), clock(time, 16 * PERIOD), VDD, 0.0)
+
+
+def stray_edge_run(end):
+    """ck0 from enable on, ckdiv with one stray rise at 1.2 ns while en is low.
+
+    Counted from the stray edge, 7 ckdiv periods would hold 104 ck0 rises and
+    read 14.86.
+    """
+    time = grid(end)
+    rises = ENABLE + DELAY + PERIOD * np.arange(int((end - ENABLE) / PERIOD))
+    fast = pulses(time, rises, rises + PERIOD / 2)
+    divided = rises[8::16] + 50e-12
+    slow_rises = np.concatenate(([1.2e-9], divided))
+    slow = pulses(time, slow_rises, np.concatenate(([2.0e-9], divided + 8 * PERIOD)))
+    return time, fast, slow
+
+
+def test_divide_ratio_skips_a_stray_edge_before_enable():
+    time, fast, slow = stray_edge_run(60e-9)
+    started = ENABLE + 2e-9
+    assert waveform.divide_ratio(time, fast, slow, VDD, started) == pytest.approx(16.0, abs=1e-6)
+
+
+def test_divide_ratio_fails_when_the_run_is_too_short():
+    # Two whole periods after the stray edge, but not after the start-up.
+    time, fast, slow = stray_edge_run(32e-9)
+    with pytest.raises(WaveformError, match="too short"):
+        waveform.divide_ratio(time, fast, slow, VDD, ENABLE + 2e-9)
+
+
+def test_cli_divide_ratio_window_opens_after_startup(tmp_path, capsys):
+    table = vco_table(end=60e-9)
+    time = table["time"]
+    divided = DELAY + 50e-12 + 16 * PERIOD * np.arange(1, 4)
+    table["v(ckdiv)"] = pulses(time, np.concatenate(([1.2e-9], divided)),
+                               np.concatenate(([2.0e-9], divided + 8 * PERIOD)))
+    path = write_table(tmp_path / "waves.txt", table)
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--ring", RING_OPTION,
+                             "--figures", "divide_ratio"])
+    assert code == 0
+    assert figures(capsys.readouterr().out) == [("divide_ratio", 16.0)]
 
 
 @pytest.mark.parametrize("duty", [40.0, 60.0])
@@ -483,3 +524,46 @@ def test_fall_residual_low_above_supply():
     time = grid(20e-9)
     with pytest.raises(WaveformError):
         waveform.fall_residual_pct(time, [falling_node(time, 300e-12)], VDD, LOW, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+BLOCK_LINE = re.compile(r"^  (\S.*?)\s+(-?\d+\.\d+)(?: \S+)?$")
+
+
+def run_folder(path, log="Note: Simulation executed from .control section\n"):
+    table = vco_table(end=60e-9)
+    table = {("v(xdut.o" + name[3:] if name.startswith("v(a") else name): values
+             for name, values in table.items()}
+    table["i(vdd)"] = np.full_like(table["time"], -2e-3)
+    path.mkdir()
+    write_table(path / "waves.txt", table)
+    (path / "run.sp").write_text("* run at tt\n.param vdd=1.8\n.param itune=200u\n")
+    (path / "run.log").write_text(log)
+    return path
+
+
+def test_main_job_prints_one_block(tmp_path, capsys):
+    folder = run_folder(tmp_path / "tt_itune_200u")
+    assert main_job.main([str(folder), "--corner", "tt", "--itune", "200u"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("qvco at tt, 1.80 V, itune 200u")
+    assert [line.split()[1] for line in lines[2:6]] == ["ck0", "ck90", "ck180", "ck270"]
+    values = dict((name, float(value)) for name, value in
+                  (BLOCK_LINE.match(line).groups() for line in lines[1:]))
+    assert values["frequency"] == pytest.approx(1.0, abs=1e-4)
+    assert values["divide ratio"] == pytest.approx(16.0)
+    assert values["start-up"] == pytest.approx(7.3, abs=0.01)
+    assert values["power"] == pytest.approx(3.6, abs=1e-3)
+
+
+def test_main_job_fails_on_a_simulation_error(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", log="Error: no such vector\n")
+    assert main_job.main([str(folder), "--corner", "tt", "--itune", "200u"]) == 1
+    assert "ngspice reported an error" in capsys.readouterr().err
+
+
+def test_main_job_fails_without_a_run(tmp_path):
+    assert main_job.main([str(tmp_path / "none"), "--corner", "tt", "--itune", "20u"]) == 1
