@@ -10,7 +10,9 @@ vco: whole quadrature VCO from enable, frequency, divide ratio and start-up
 .include cells/qvco_prescaler.spice
 
 .param itune = 200u
-.param tstop = {itune > 99u ? 60n : 480n}
+.param toff  = 1
+.param ton   = 2
+.param tstop = {(ton < 1 ? ton : 5n) + (itune > 99u ? 55n : 475n)}
 
 * supplies: the IP alone on vdd, so its current is the IP's power
 Vdd  vdd  0 {vdd}
@@ -21,8 +23,10 @@ Iitune itune 0 {itune}
 Ritune itune 0 1meg
 Citune itune 0 1p
 
-* enable through a buf_2, 100 ps edges
-Ven enin 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+* enable through a buf_2, 100 ps edges; a re-enable run takes en low at
+* toff and high again at ton, and its start-up counts from ton
+Ven enin 0 pwl(0 0 5n 0 5.1n {vdd} {toff} {vdd} {toff + 100p} 0 {ton} 0
++ {ton + 100p} {vdd})
 XENB enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 
 XDUT itune en ck0 ck90 ck180 ck270 ckdiv vdd 0 qvco
