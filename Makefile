@@ -7,7 +7,7 @@ CONFIG  := signoff/qvco.toml
 CORNER  ?= tt
 ITUNE   ?= 200u
 
-.PHONY: all setup build test vco signoff pending clean
+.PHONY: all setup build test vco mismatch signoff pending clean
 SETUP   := build/setup.done
 
 all: build
@@ -44,6 +44,17 @@ vco: $(SETUP)
 	@mkdir -p build
 	@signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE) --out $(VCO_OUT) > $(VCO_OUT).log 2>&1 || true
 	@$(PYTHON) -m measure.main_job $(VCO_OUT)/spec/vco/$(CORNER)_itune_$(ITUNE) --corner $(CORNER) --itune $(ITUNE)
+
+# 200 fixed-seed samples at 1 GHz, tt: about an hour on 8 cores, so it is a
+# record kept in the design notes and not a CI step.
+SAMPLES  ?= 200
+JOBS     ?= 8
+MISMATCH := build/mismatch
+
+mismatch: $(SETUP)
+	@mkdir -p build
+	@signoff sim $(CONFIG) vco_1ghz --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH) > $(MISMATCH).log 2>&1 || true
+	@$(PYTHON) -m measure.mismatch $(MISMATCH)/spec/vco_1ghz
 
 signoff:
 	signoff run $(CONFIG)
