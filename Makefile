@@ -7,7 +7,7 @@ CONFIG  := signoff/qvco.toml
 CORNER  ?= tt
 ITUNE   ?= 200u
 
-.PHONY: all setup build test vco mismatch signoff pending clean
+.PHONY: all setup build test vco mismatch crossings signoff pending clean
 SETUP   := build/setup.done
 
 all: build
@@ -24,9 +24,18 @@ $(SETUP):
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 	mkdir -p $(dir $@) && touch $@
 
-build: $(SETUP)
+# the drawn core, from its klayout.db script; PYTHON_EXE is the machine's
+# Python with the klayout module
+PYTHON_EXE ?= python3
+GDS        := build/gds/qvco_core.gds
+
+build: $(SETUP) $(GDS)
 	$(PYTHON) -m compileall -q measure benches
 	signoff validate $(CONFIG)
+	signoff validate signoff/core.toml
+
+$(GDS): layout/qvco_core.py
+	$(PYTHON_EXE) layout/qvco_core.py
 
 # ------------------------------------------------------------------------------
 # Tests and runs
@@ -45,8 +54,8 @@ vco: $(SETUP)
 	@signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE) --out $(VCO_OUT) > $(VCO_OUT).log 2>&1 || true
 	@$(PYTHON) -m measure.main_job $(VCO_OUT)/spec/vco/$(CORNER)_itune_$(ITUNE) --corner $(CORNER) --itune $(ITUNE)
 
-# 200 fixed-seed samples at 1 GHz, tt: about an hour on 8 cores, so it is a
-# record kept in the design notes and not a CI step.
+# 200 fixed-seed samples at 1 GHz, tt: about 35 minutes on 8 cores, so it is
+# a record kept in the design notes and not a CI step.
 SAMPLES  ?= 200
 JOBS     ?= 8
 MISMATCH := build/mismatch
@@ -56,7 +65,17 @@ mismatch: $(SETUP)
 	@signoff sim $(CONFIG) vco_1ghz --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH) > $(MISMATCH).log 2>&1 || true
 	@$(PYTHON) -m measure.mismatch $(MISMATCH)/spec/vco_1ghz
 
-signoff:
+# each block's shortest bench at the crossed corners, once, outside CI
+CROSSINGS := build/crossings
+
+crossings: $(SETUP) $(GDS)
+	@mkdir -p build
+	signoff sim benches/crossings.toml vco vco_1ghz replica_loop bias_startup prescaler -j $(JOBS) --out $(CROSSINGS) > $(CROSSINGS).log 2>&1 || true
+	@grep -E '^row ' $(CROSSINGS).log
+	@cat $(CROSSINGS)/spec/table.md
+
+signoff: build
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -5,8 +5,14 @@ bias_op: bias operating point, saturation margins and balanced-point gain
 * The cell under test has its input common mode slaved to its own output
 * common mode by an ideal fixture, so it rests at the balanced point that an
 * enabled ring starts from. The fixture sets the common mode only.
+* The device probes exist only in the schematics, so this bench includes the
+* core's cell schematics itself and never runs on the extracted core.
 
 .include cells/qvco_bias.spice
+.include cells/qvco_replica.spice
+.include cells/qvco_ota.spice
+.include cells/qvco_bias_diode.spice
+.include cells/qvco_delay_cell.spice
 
 .param itune = 20u
 
@@ -24,9 +30,10 @@ XBIAS itune vbn vrep vrep vdd 0 qvco_bias
 Ecm  vcm 0 value={(v(outp)+v(outn))/2}
 Vdp  inp vcm dc 0 ac 0.5
 Vdn  inn vcm dc 0 ac -0.5
-XC   inp inn outp outn 0 0 itune vbn vdd 0 qvco_delay_cell
+XC   inp inn outp outn 0 0 tail itune vbn vdd 0 qvco_delay_cell
 
 .control
+echo "bias_op: schematic core cells, not the extracted core"
 op
 let m_ota_tail = @m.xbias.xota.xpt.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xota.xpt.msky130_fd_pr__pfet_01v8[vdsat]
 let m_ota_in1  = @m.xbias.xota.xp1.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xota.xp1.msky130_fd_pr__pfet_01v8[vdsat]

@@ -8,9 +8,6 @@ bias_startup: replica bias settling after a supply ramp, enable low
 * value.
 
 .include cells/qvco.spice
-.include cells/qvco_core.spice
-.include cells/qvco_bias.spice
-.include cells/qvco_ring.spice
 .include cells/qvco_prescaler.spice
 
 .param itune = 200u

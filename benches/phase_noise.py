@@ -38,12 +38,16 @@ NOISE_DECK = """phase_noise: noise current at the falling node of a switched cel
 .include {header}
 .include {netlist}
 .include {root}/cells/qvco_bias.spice
+.include {root}/cells/qvco_replica.spice
+.include {root}/cells/qvco_ota.spice
+.include {root}/cells/qvco_bias_diode.spice
+.include {root}/cells/qvco_delay_cell.spice
 Vdd vdd 0 {{vdd}}
 Iitune itune 0 {itune:.6e}
 Ritune itune 0 1meg
 Citune itune 0 1p
 XBIAS itune vbn vrep vrep vdd 0 qvco_bias
-XC vdd itune outp outn 0 0 itune vbn vdd 0 qvco_delay_cell
+XC vdd itune outp outn 0 0 tail itune vbn vdd 0 qvco_delay_cell
 Iprobe 0 outn dc 0 ac 1
 Vnoise nref 0 dc 0 ac 1
 Rnoise nref 0 1k

@@ -23,7 +23,7 @@ Xdrive  source 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 * Prescaler and counter clock load
 * ------------------------------------------------------------------------------
 
-Xpre    ck ckdiv vdd_pre 0 qvco_prescaler
+Xpre    ck ckdiv 0 vdd_pre 0 qvco_prescaler
 Xflop   ckdiv 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 Cwire   ckdiv 0 10f
 

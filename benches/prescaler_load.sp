@@ -20,7 +20,7 @@ Vdummy   ck_dummy    0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fck - edge} {1/fck})
 * Prescaler and dummy
 * ------------------------------------------------------------------------------
 
-Xpre     ck_main ckdiv vdd 0 qvco_prescaler
+Xpre     ck_main ckdiv 0 vdd 0 qvco_prescaler
 Xflop    ckdiv 0 0 0 vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 Cwire    ckdiv 0 10f
 Xdummy   ck_dummy vdd 0 qvco_prescaler_dummy

@@ -7,9 +7,6 @@ replica_loop: replica bias loop gain and phase margin, loop broken at the OTA in
 * The ring hangs on the gate line through the closed enable switch and rests
 * at its balanced point.
 
-.include cells/qvco_core.spice
-.include cells/qvco_bias.spice
-.include cells/qvco_ring.spice
 
 .param itune = 200u
 

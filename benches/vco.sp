@@ -4,9 +4,6 @@ vco: whole quadrature VCO from enable, frequency, divide ratio and start-up
 * ==============================================================================
 
 .include cells/qvco.spice
-.include cells/qvco_core.spice
-.include cells/qvco_bias.spice
-.include cells/qvco_ring.spice
 .include cells/qvco_prescaler.spice
 
 .param itune = 200u

@@ -1,8 +1,9 @@
 * ==============================================================================
 * qvco.spice  Quadrature ring VCO, top level
 * ==============================================================================
-* Estimated wire loads stay at this level, on the ports of qvco_core, because
-* the core is the block that will be drawn and extracted.
+* qvco_core is drawn, and its own wiring comes from its extraction. The wires
+* between the core, the converters and the enable block are not drawn yet and
+* carry estimated loads at this level.
 
 .subckt qvco itune en ck0 ck90 ck180 ck270 ckdiv vdd vss
 
@@ -14,25 +15,15 @@ XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep vrep kick
 + vdd vss qvco_core
 
 * phase converters, cells 0 and 2
-XCK0   o0p o0n ck0   lk0   enb vbn_ring vdd vss qvco_converter
-XCK180 o0n o0p ck180 lk180 enb vbn_ring vdd vss qvco_converter
-XCK90  o2p o2n ck90  lk90  enb vbn_ring vdd vss qvco_converter
-XCK270 o2n o2p ck270 lk270 enb vbn_ring vdd vss qvco_converter
+XCV0  o0p o0n ck0  ck180 en vbn_ring vdd vss qvco_converter
+XCV2  o2p o2n ck90 ck270 en vbn_ring vdd vss qvco_converter
 
 * dummy converters, cells 1 and 3
-XDM1P  o1p o1n dm1p  lk1p  enb vbn_ring vdd vss qvco_converter
-XDM1N  o1n o1p dm1n  lk1n  enb vbn_ring vdd vss qvco_converter
-XDM3P  o3p o3n dm3p  lk3p  enb vbn_ring vdd vss qvco_converter
-XDM3N  o3n o3p dm3n  lk3n  enb vbn_ring vdd vss qvco_converter
-
-* duty locks on each complementary pair
-XLK0   lk0  lk180 vdd vss qvco_phase_lock
-XLK90  lk90 lk270 vdd vss qvco_phase_lock
-XLK1   lk1p lk1n  vdd vss qvco_phase_lock
-XLK3   lk3p lk3n  vdd vss qvco_phase_lock
+XDM1  o1p o1n dm1p dm1n  en vbn_ring vdd vss qvco_converter
+XDM3  o3p o3n dm3p dm3n  en vbn_ring vdd vss qvco_converter
 
 * prescaler on ck0, its input load copied on the other phases
-XPRE   ck0 ckdiv vdd vss qvco_prescaler
+XPRE   ck0 ckdiv enb vdd vss qvco_prescaler
 XPD90  ck90  vdd vss qvco_prescaler_dummy
 XPD180 ck180 vdd vss qvco_prescaler_dummy
 XPD270 ck270 vdd vss qvco_prescaler_dummy
@@ -41,6 +32,8 @@ XPD270 ck270 vdd vss qvco_prescaler_dummy
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 * Ring nodes run about 40 um to their converters on metal 2 at about 0.15 fF/um.
+* en runs to the enable block and the pull-ups of all four converters, enb to
+* the prescaler.
 
 CW0P  o0p      vss 6f
 CW0N  o0n      vss 6f
@@ -55,7 +48,8 @@ CWBN  vbn      vss 10f
 CWBR  vbn_ring vss 10f
 CWRP  vrep     vss 2f
 CWK   kick     vss 2f
-CWEN  enb      vss 15f
+CWEN  enb      vss 10f
+CWENC en       vss 15f
 CWC0  ck0      vss 5f
 CWC1  ck90     vss 5f
 CWC2  ck180    vss 5f

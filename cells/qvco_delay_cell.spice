@@ -4,7 +4,7 @@
 * Devices at L = 0.15 um unless noted. A load half (diode plus Vbp device) is
 * two copies of the input diode, so the tail settles at twice the tuning current.
 
-.subckt qvco_delay_cell inp inn outp outn kickp kickn vbp vbn vdd vss
+.subckt qvco_delay_cell inp inn outp outn kickp kickn tail vbp vbn vdd vss
 
 * input pair
 XMINP outn inp  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
@@ -15,10 +15,12 @@ XMINN outp inn  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * tail
-XMTAIL tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
-+ ad=0.87 as=1.74 pd=6.58 ps=13.16
-* minimum L keeps the gate line small, so little charge is taken from vbn at
-* enable; 6 um keeps the tail saturated at 400 uA, ss_cold, once switched
+XMTAIL tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* L = 0.25 um: at minimum L the drain-induced barrier lowering gives a gds/Id
+* of 0.6 /V at ff_cold, which the replica corrects only in part, so the
+* frequency moved 3 to 3.5 % for 100 mV of supply. tail is a port for the
+* ring's tail capacitors.
 
 * symmetric load, outn side
 XMDN  outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2

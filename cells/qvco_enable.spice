@@ -9,7 +9,8 @@ XI1N enb    en     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1P enb    en     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* enb carries the switch PMOS and the converter holds, about 60 fF
+* enb carries the switch PMOS, the gate-line clamp, the second inverter and
+* the prescaler's rail switch, about 40 fF with its wire
 XI2N en_buf enb    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2P en_buf enb    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
