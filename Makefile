@@ -70,7 +70,7 @@ CROSSINGS := build/crossings
 
 crossings: $(SETUP) $(GDS)
 	@mkdir -p build
-	signoff sim benches/crossings.toml vco vco_1ghz replica_loop bias_startup prescaler -j $(JOBS) --out $(CROSSINGS) > $(CROSSINGS).log 2>&1 || true
+	signoff sim benches/crossings.toml vco vco_1ghz replica_loop bias_startup prescaler disabled -j $(JOBS) --out $(CROSSINGS) > $(CROSSINGS).log 2>&1 || true
 	@grep -E '^row ' $(CROSSINGS).log
 	@cat $(CROSSINGS)/spec/table.md
 
