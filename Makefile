@@ -49,7 +49,7 @@ test: $(SETUP)
 # run itself and its measures decide the exit status.
 VCO_OUT := build/vco
 
-vco: $(SETUP)
+vco: $(SETUP) $(GDS)
 	@mkdir -p build
 	@signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE) --out $(VCO_OUT) > $(VCO_OUT).log 2>&1 || true
 	@$(PYTHON) -m measure.main_job $(VCO_OUT)/spec/vco/$(CORNER)_itune_$(ITUNE) --corner $(CORNER) --itune $(ITUNE)
@@ -60,7 +60,7 @@ SAMPLES  ?= 200
 JOBS     ?= 8
 MISMATCH := build/mismatch
 
-mismatch: $(SETUP)
+mismatch: $(SETUP) $(GDS)
 	@mkdir -p build
 	@signoff sim $(CONFIG) vco_1ghz --corner tt --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH) > $(MISMATCH).log 2>&1 || true
 	@$(PYTHON) -m measure.mismatch $(MISMATCH)/spec/vco_1ghz

@@ -6,7 +6,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each case below was worked by hand at the worst
 corner and is kept with its severity, the fix taken and the test or run that
 covers it. Cases C1 and C2 came from a second reading of the plan and the
-specification.
+specification. Cases D1 to D5 came from a review of the first cut's
+netlists, benches and sign-off waveforms, and E1 to E4 from a reading of the
+specification, the plan and the work that followed the first cut. Each was
+shown there with a run or a recomputed number.
 
 1 Findings
 ==========
@@ -29,9 +32,12 @@ repository and runs in CI, unless the table says that it is not built yet.
      - Blocker
      - Symmetric loads (diode beside each Vbp device) in
        ``qvco_delay_cell``. The low level is Vbp.
-     - Rows freq_20u and freq_200u (bench vco) at every corner.
-       ``fall_residual_pct`` printed by the vco bench at every corner. Run
-       R1/R4 in Section 2.
+     - Rows freq_20u and freq_200u (bench vco) at every corner. Own row
+       low_level: one stage delay after its mid-swing crossing a falling
+       node lies within 10 % of the swing of Vbp, at both tuning ends and
+       every corner (-7.7 to 8.6 % in the sign-off run, after the tail
+       capacitors of D4 and three recorded attempts). Run R1/R4 in
+       Section 2.
    * - R2
      - An NMOS-input OTA cannot bring Vbn low enough at ff_hot.
      - Blocker
@@ -77,11 +83,12 @@ repository and runs in CI, unless the table says that it is not built yet.
        32 counts at minimum tuning, which is nonzero and below thr_min, so a
        faulty die passes once the restart detector exists.
      - Serious
-     - The pass rule must require a floor of about 200 counts at minimum
-       tuning (the slowest legal ring, 0.15 GHz, gives 240) instead of a
-       nonzero count. Counter and detector are not built yet.
-     - Listed in ``signoff/pending`` under ``counter`` with this rule, and a
-       re-kicked dead ring is to be added to counter_tb.
+     - A floor of about 200 counts at minimum tuning was proposed here. E4
+       shows that no floor separates such a burst from the slowest good
+       ring, so E4's fix replaces it. Counter and detector are not built
+       yet.
+     - Listed in ``signoff/pending`` under ``counter``. counter_tb is to
+       include re-kicked bursts (E4).
    * - C2
      - ``startup_ns`` sees only the differential CMOS outputs, so a ringing
        or odd/even-shifted ring common mode would pass.
@@ -95,6 +102,107 @@ repository and runs in CI, unless the table says that it is not built yet.
        common mode, settling common mode). The vco bench prints
        ``cm_band_mv`` and ``cm_spread_mv`` at every corner.
 
+   * - D1
+     - With en low the phases were not held low and the IP drew 1.07 to
+       2.72 mA at 20 uA, more than running. Each converter's hold device
+       fought its PMOS mirror, and the duty locks chose which phases sat
+       high.
+     - Serious
+     - One converter per delay cell, whose first-stage outputs are pulled to
+       vdd by PMOS gated by en while its tail is off, so nothing fights.
+       Three inversions bring every phase to vss. No duty locks. The
+       prescaler runs from a rail switched off by enb, with ckdiv held low,
+       because its TSPC nodes floated and leaked to mid-rail at 110 C.
+     - Own rows disabled_phase (each phase at most 50 mV), disabled_current
+       (at most six tuning currents plus 20 uA) and disabled_ckdiv (no edge),
+       bench disabled (a 1.5 us transient from power-up with en low, which
+       prints the converter and bias currents apart), at both tuning ends
+       and every corner. Own row reenable at every corner.
+     - The divide-ratio window opened at a ckdiv edge 1.2 ns after time
+       zero, with en still low, as the prescaler settled from its operating
+       point. 104 ck0 rises over 7 ckdiv periods read 14.86 on a sound ring,
+       so function failed.
+     - Serious
+     - ``waveform.divide_ratio`` counts ck0 rises over the last two whole
+       ckdiv periods, which must both begin after enable plus the measured
+       start-up. A run too short for them raises an error, so its figure is
+       missing and the row fails.
+     - ``tests/test_measure.py`` (a stray ckdiv edge at 1.2 ns before
+       enable reads 16.00 where the old window read 13.67; a run too short
+       for two periods fails). Rows function_tt and function.
+   * - D3
+     - Ten samples at 1 GHz, tt read 4.2 to 14.0 deg. Each converter took
+       about 200 ps, set by the slew of its mirror output at one tuning
+       current of tail, and the four delays spread by about 23 ps.
+     - Serious
+     - New converter (regenerative first stage with its own 12/0.2 um tail,
+       2.4/0.2 um pair, skewed output inverters), 5.6 fF on each ring node
+       at tt instead of 10.9 fF. A split run put about 1.4 deg of spacing
+       sigma in the ring loads and 1.5 to 2 deg in the converter's input
+       pair. The row is still missed and stays in ``signoff/pending`` with
+       the recorded attempts (design notes, entries 1.12 and 1.13).
+     - Row quadrature (bench vco_1ghz, ten samples, tt) in the sign-off run.
+       ``make mismatch`` (200 samples, outside CI).
+   * - D4
+     - A 100 mV supply step at 800 MHz moved the frequency by 3.02 % at
+       ff_cold and 2.85 % at ss_cold.
+     - Serious
+     - An isolation run (live, bias frozen, ideal tails, no converters) put
+       the cause in the tail: drain-induced barrier lowering at
+       L = 0.15 um at ff_cold, and the ring tail's triode dip at each input
+       crossing at ss_cold, which the replica never sees. Tails are
+       8/0.25 um, and MIM capacitors join the antiphase tails of cells 0
+       and 2 and of cells 1 and 3.
+     - Row supply (bench supply_step) at every corner on the extracted core.
+     - ``make vco`` at 200 uA printed a missed freq_20u row and make
+       reported an ignored error, and the duty lines carried no phase name.
+     - Minor
+     - ``measure.main_job`` prints one block (corner, tuning current,
+       frequency, the duty of ck0, ck90, ck180 and ck270 by name,
+       quadrature, divide ratio, start-up, power). The target exits
+       non-zero only when the run or a measure fails.
+     - ``tests/test_measure.py`` (one block, a failed simulation, a missing
+       run).
+   * - E1
+     - straight_link patched only the ring's schematic. With the core drawn
+       the extracted netlist runs, the ring stays crossed, the divide ratio
+       reads 16.00 and the fault is not caught.
+     - Serious
+     - The patch changes ``cells/qvco_ring.spice`` and the link in
+       ``layout/qvco_core.py`` together, and its build
+       (``$PYTHON_EXE layout/qvco_core.py``) redraws the GDS in the copy.
+     - Fault straight_link in ``signoff/qvco.toml`` (row function_tt).
+   * - E2
+     - replica_loop broke the loop between vrep and the OTA's sense input,
+       which qvco_core tied together, so a flat extracted core could not be
+       broken.
+     - Serious
+     - vrep and sense are separate ports of qvco_core and are tied in
+       ``qvco.spice``. bias_op reads device probes, which only the
+       schematic keeps, so it includes the core's cell schematics itself and
+       prints that it runs on them.
+     - Row loop_stability (bench replica_loop on the extracted core) at both
+       tuning ends and every corner.
+   * - E3
+     - A start that clears both valid bits leaves one count invalid after
+       the minimum-then-maximum sequence, so no die passes.
+     - Serious
+     - A start clears only the valid bit of the count that tune_max selects.
+       The counter is not built yet.
+     - counter_tb in both orders, not built yet and listed in
+       ``signoff/pending``.
+   * - E4
+     - No count floor separates a ring that rings in bursts after each
+       re-fired kick (205 counts for 10 cycles a kick at ff_hot, 20 uA) from
+       the slowest good ring (262 counts at ss_cold). C1's floor cannot
+       work.
+     - Serious
+     - The restart path raises restarted each time it fires, and a window
+       in which it fired leaves its count invalid. C1's floor is dropped.
+       Counter and restart path are not built yet.
+     - counter_tb with bursts of 1, 10 and 20 cycles a kick, and a row that
+       restarted never fires in the vco bench, not built yet and listed.
+
 2 Runs for R1 to R4
 ===================
 
@@ -102,4 +210,4 @@ R1 and R4 are covered by the vco bench at 20 and 200 uA, and R2 and R3 by the
 bias_op and replica_loop benches. All three run at every corner in the
 sign-off run, so the slow cold and fast hot corners that these cases name are
 among them. The figures of that run are in the README (Section 2) and in the
-design notes (Section 3), which also keep the bias_op figures at 200 uA.
+design notes (Section 3), which also keep the bias_op figures at 20 uA.

@@ -66,7 +66,7 @@ def main(argv=None) -> int:
 
     # block
     print(f"qvco at {arguments.corner}, {vdd:.2f} V, itune {arguments.itune} "
-          f"(schematic, signoff sim)")
+          f"(extracted core, other blocks schematic, signoff sim)")
     print(f"  frequency         {values['freq_ghz'][0]:8.4f} GHz")
     for phase, duty in zip(vco_figures.PHASES, values["duty_pct"]):
         print(f"  duty {phase:<12} {duty:8.2f} %")

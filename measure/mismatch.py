@@ -21,6 +21,24 @@ SPACINGS       = ("ck0 to ck90", "ck90 to ck180", "ck180 to ck270", "ck270 to ck
 FIGURE         = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 
 
+def converged_run(folder: Path, itune_ua: float) -> Path:
+    """The run folder of the search's last current.
+
+    The folders carry the current to 0.01 uA and the log to 0.001 uA, so
+    rounding the logged value again can miss by one digit. The nearest
+    folder within 0.01 uA is taken instead.
+    """
+    runs = {}
+    for run in folder.glob("itune_*u"):
+        try:
+            runs[run] = abs(float(run.name[6:-1]) - itune_ua)
+        except ValueError:
+            continue
+    if not runs or min(runs.values()) > 0.01:
+        raise WaveformError(f"{folder.name}: no run folder for itune {itune_ua:.3f} uA")
+    return min(runs, key=runs.get)
+
+
 def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
     """Figures and mean adjacent-phase spacings of one sample's run.
 
@@ -38,7 +56,7 @@ def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
             raise WaveformError(f"{folder.name}: {name} printed "
                                 f"{len(figures.get(name, []))} times, {count} expected")
 
-    table = waveform.read_table(folder / f"itune_{figures['itune_ua'][0]:.2f}u" / "waves.txt")
+    table = waveform.read_table(converged_run(folder, figures["itune_ua"][0]) / "waves.txt")
     time = waveform.column(table, "time")
     rises = [waveform.crossings(time, waveform.column(table, name),
                                 waveform.MID_FRACTION * vdd) for name in PHASES]

@@ -53,10 +53,10 @@ def test_spacing_sigma_of_each_pair():
     assert values(lines, "spacing ck270 to ck0")["sigma"] == 0.0
 
 
-def write_sample(folder, log, offsets=(0.0, 90.0, 180.0, 270.0)):
+def write_sample(folder, log, offsets=(0.0, 90.0, 180.0, 270.0), run="itune_120.00u"):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(log)
-    run = folder / "itune_120.00u"
+    run = folder / run
     run.mkdir()
     time = np.arange(0.0, 20e-9, STEP)
     columns = [time]
@@ -93,3 +93,17 @@ def test_main_fails_on_a_failed_sample(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "samples                  2" in captured.out
     assert "tt_sample_3" in captured.err
+
+
+def test_read_sample_finds_a_run_rounded_down(tmp_path):
+    log = LOG.replace("itune_ua = 120.000", "itune_ua = 129.455")
+    write_sample(tmp_path / "tt_sample_1", log, run="itune_129.45u")
+    result = mismatch.read_sample(tmp_path / "tt_sample_1", VDD)
+    assert result["spacing"] == pytest.approx([90.0, 90.0, 90.0, 90.0], abs=0.01)
+
+
+def test_read_sample_without_its_run(tmp_path):
+    log = LOG.replace("itune_ua = 120.000", "itune_ua = 131.000")
+    write_sample(tmp_path / "tt_sample_1", log)
+    with pytest.raises(WaveformError, match="no run folder for itune 131.000"):
+        mismatch.read_sample(tmp_path / "tt_sample_1", VDD)

@@ -14,9 +14,12 @@ tuning current. A replica half-cell driven by a five-transistor OTA sets the
 tails to twice the tuning current. The common mode of the ring is damped by
 construction and only the differential mode oscillates.
 
-The present state is a first cut on transistors, simulated as a schematic with
-estimated wire loads. The core is not drawn yet, and the frequency counter and
-the real-number model are not built yet (Section 4).
+The ring and the replica bias are drawn as one core (`layout/qvco_core.py`),
+and every row of the sign-off run simulates its extracted netlist. The
+converters, the enable block and the prescaler are simulated as schematics
+with estimated wire loads. The frequency counter of the test mode, the
+real-number model and the restart path of a stopped ring are not built yet
+(Section 4).
 
 ## 1 Block diagram
 
@@ -26,47 +29,72 @@ the real-number model are not built yet (Section 4).
                         replica half-cell --> OTA --> Vbn   |           |
                                                        |    |           |
  en ----> enable, kick --- switched tail line ---------+    |           |
-              |                                        v    v           |
-              +--- kick --> ring: cell 0 -> cell 1 -> cell 2 -> cell 3 -x-> cell 0
-                                    |                   |
-                          converters 0, 180      converters 90, 270
-                          (phase lock)           (phase lock)
+   |          |                                        v    v           |
+   |          +--- kick --> ring: cell 0 -> cell 1 -> cell 2 -> cell 3 -x-> cell 0
+   |                                |                   |
+   +----------------------> converter 0/180      converter 90/270
                                     |
                                    ck0 --> TSPC /4 --> TSPC /4 --> ckdiv
+                                           (rail off while en is low)
 ```
 
-Cells 1 and 3 carry dummy converters, and ck90, ck180 and ck270 carry dummy
-prescaler inputs, so every ring node and every phase sees the same load.
+The drawn core holds the tuning diode, the replica and OTA, the four ring
+cells and the Vbn and tail capacitors. Cells 1 and 3 carry dummy converters,
+and ck90, ck180 and ck270 carry dummy prescaler inputs, so every ring node and
+every phase sees the same load. While en is low the ring and converter
+tails are off, each converter holds its phases at vss, and the prescaler's
+supply rail is switched off.
 
 ## 2 Results
 
-The table below holds every row of the specification as judged by the
-sign-off run (`signoff run signoff/qvco.toml`, the run CI makes), on the
-schematic with estimated wire loads. Worst is the worst value over the five
-corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and both tuning ends where the
-row has them. No figure is from an extracted layout or from the model yet.
+The table below holds every row of the specification and the project's own
+rows as judged by the sign-off run that CI made on a clean clone of the
+commit that drew the core (`.ci/run`, which runs `signoff run
+signoff/qvco.toml`). Every figure comes from the extracted core, with the
+converters, enable block and prescaler simulated as schematics with
+estimated wire loads. signoff's own table therefore labels them "met on the
+schematic". bias_op runs on the core's cell schematics, because it reads
+device probes. Worst is the worst value over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot) and both tuning ends where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function: divide ratio of the whole circuit | 15.99 to 16.01 | 16.00 | every run | met |
 | freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.197 GHz | ss_cold | met |
-| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.358 GHz | ff_hot | met |
-| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 23.5 ns | ff_cold, 20 uA | met |
-| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 14.0 deg | tt, sample 6 | missed |
-| duty: each phase at 1 GHz | 45 to 55 % | 53.6 % | ff_hot | met |
-| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 3.02 % | ff_cold | missed |
-| power at 1 GHz | at most 10 mW | 5.50 mW | tt | met |
-| loop_stability: replica loop phase margin | at least 45 deg | 88.4 deg | ss_hot, 20 uA | met |
-| bias_startup: bias settling after a supply ramp | at most 2 us | 0.051 us | ff_cold, 20 uA | met |
+| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.298 GHz | ff_hot | met |
+| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 24.3 ns | ss_cold, 20 uA | met |
+| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 6.12 deg | tt, sample 5 | missed, 3 of 10 |
+| duty: each phase at 1 GHz | 45 to 55 % | 48.99 % | ff_hot | met |
+| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 0.87 % | ff_cold | met |
+| power at 1 GHz | at most 10 mW | 6.13 mW | tt | met |
+| loop_stability: replica loop phase margin | at least 45 deg | 83.9 deg | ss_hot, 20 uA | met |
+| bias_startup: bias settling after a supply ramp | at most 2 us | 0.022 us | ss_hot, 20 uA | met |
 | model, counter_bench, counter_count, counter_reset, counter_setup, counter_hold, counter_route | as specified | none | none | not built |
-| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -87.9 dBc/Hz | tt | missed |
-| balanced_gain (own row): cell gain at balance, 20 uA | at least 2 | 3.20 | ff_hot | met |
-| prescaler_range (own row): prescaler alone at 0.1, 1 and 2.5 GHz | 15.99 to 16.01 | 16.00 | every corner | met |
-| prescaler_dummy (own row): dummy input load against the prescaler's | at most 5 % | 2.2 % | ff_hot | met |
+| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.06 dBc/Hz | tt | met |
+| balanced_gain (own): cell gain at balance, 20 uA, cell schematics | at least 2 | 2.99 | ff_hot | met |
+| low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | 8.64 % | ff_cold, 20 uA | met |
+| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 6.62 ns | ss_cold | met |
+| disabled_phase (own): each phase with en low | at most 50 mV | 0.09 mV | ff_hot | met |
+| disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 30.1 uA | ff_hot, 20 uA | met |
+| disabled_ckdiv (own): ckdiv edges with en low | 0 | 0 | every run | met |
+| prescaler_range (own): prescaler alone at 0.1, 1 and 2.5 GHz | 15.99 to 16.01 | 16.00 | every corner | met |
+| prescaler_dummy (own): dummy input load against the prescaler's | at most 5 % | 2.2 % | ff_hot | met |
 
-Frequency runs from 0.164 to 0.358 GHz at 20 uA and from 1.197 to 2.017 GHz at
-200 uA over the corners. The last line of the sign-off run is
-`SIGNOFF OPEN`, because every row that fails stands in `signoff/pending`.
+The low_level row was added after that run, and its figures are the vco
+bench's fall_residual_pct of the same run. Frequency runs from 0.146 to
+0.298 GHz at 20 uA and from 1.197 to 1.870 GHz at 200 uA over the corners.
+The last line of the sign-off run of the VCO is `SIGNOFF OPEN`, because
+every row that fails stands in `signoff/pending`.
+
+The drawn core has its own sign-off, `signoff/core.toml`, whose last line in
+the same CI run is `SIGNOFF PASS`.
+
+| Row or check (core.toml) | Limit | Result |
+|---|---|---|
+| DRC, KLayout and Magic decks | no error | 0 errors |
+| LVS, netgen | match | match |
+| core_freq_200u: ring frequency at 200 uA, extracted core, converter loads | at least 1.0 GHz | 1.197 GHz at ss_cold |
+| fault tail_source_open (a tail source left off vss) | caught | caught by LVS |
 
 ## 3 Use
 
@@ -85,11 +113,17 @@ make test
 ```
 
 `make vco CORNER=ss_cold ITUNE=20u` runs another corner or tuning current.
-`make signoff` runs the whole sign-off, as CI does through `.ci/run`.
+`make build` draws the core into `build/gds/qvco_core.gds` with the machine's
+`$PYTHON_EXE` (which has the klayout module). `make signoff` runs the whole
+sign-off of the drawn core (`signoff/core.toml`) and of the VCO
+(`signoff/qvco.toml`), as CI does through `.ci/run`. `make mismatch` (200
+fixed-seed samples at 1 GHz) and `make crossings` (the crossed corners) are
+records kept in the design notes, not CI steps.
 
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, hand-written |
+| `layout/` | The klayout.db script that draws the core, and its picture |
 | `benches/` | ngspice decks and the command benches that search a tuning current |
 | `measure/` | Waveform measures, the deck builder and the tuning search |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
