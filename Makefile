@@ -7,7 +7,7 @@ CONFIG  := signoff/qvco.toml
 CORNER  ?= tt
 ITUNE   ?= 200u
 
-.PHONY: all setup build test vco mismatch crossings signoff pending clean
+.PHONY: all setup build test vco mismatch crossings counter flow signoff pending clean
 SETUP   := build/setup.done
 
 all: build
@@ -73,6 +73,25 @@ crossings: $(SETUP) $(GDS)
 	signoff sim benches/crossings.toml vco vco_1ghz replica_loop bias_startup prescaler disabled -j $(JOBS) --out $(CROSSINGS) > $(CROSSINGS).log 2>&1 || true
 	@grep -E '^row ' $(CROSSINGS).log
 	@cat $(CROSSINGS)/spec/table.md
+
+# ------------------------------------------------------------------------------
+# Test-mode counter
+# ------------------------------------------------------------------------------
+
+# the self-checking bench around the model and the reset test, in Icarus
+COUNTER_OUT := build/counter
+
+counter:
+	@mkdir -p $(COUNTER_OUT)
+	SIGNOFF_DIR=$(abspath $(COUNTER_OUT)) $(PYTHON) benches/counter_sim.py counter_tb
+	SIGNOFF_DIR=$(abspath $(COUNTER_OUT)) $(PYTHON) benches/counter_sim.py counter_reset
+
+# the stock OpenROAD flow at sky130hd, about two minutes on two cores
+FLOW_OUT := build/flow
+
+flow:
+	@mkdir -p $(FLOW_OUT)
+	SIGNOFF_DIR=$(abspath $(FLOW_OUT)) $(PYTHON) flow/counter_flow.py
 
 signoff: build
 	signoff run signoff/core.toml
