@@ -7,7 +7,7 @@ CONFIG  := signoff/qvco.toml
 CORNER  ?= tt
 ITUNE   ?= 200u
 
-.PHONY: all setup build test vco mismatch crossings counter flow signoff pending clean
+.PHONY: all setup build test vco mismatch crossings model-params counter flow signoff pending clean
 SETUP   := build/setup.done
 
 all: build
@@ -73,6 +73,23 @@ crossings: $(SETUP) $(GDS)
 	signoff sim benches/crossings.toml vco vco_1ghz replica_loop bias_startup prescaler disabled -j $(JOBS) --out $(CROSSINGS) > $(CROSSINGS).log 2>&1 || true
 	@grep -E '^row ' $(CROSSINGS).log
 	@cat $(CROSSINGS)/spec/table.md
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# the model's typical set, fitted by the block benches at tt; signoff sim
+# prints the bench's rows, and the header is written only by a clean fit
+MODEL_PARAMS := build/model_params
+MODEL_TT     := model/qvco_model_tt.svh
+
+model-params: $(SETUP) $(GDS)
+	@mkdir -p build
+	@rm -f $(MODEL_PARAMS)/spec/model_params/tt/qvco_model_tt.svh
+	@signoff sim $(CONFIG) model_params --corner tt --out $(MODEL_PARAMS) > $(MODEL_PARAMS).log 2>&1 || true
+	@test -s $(MODEL_PARAMS)/spec/model_params/tt/qvco_model_tt.svh || { tail -20 $(MODEL_PARAMS).log; exit 1; }
+	cp $(MODEL_PARAMS)/spec/model_params/tt/qvco_model_tt.svh $(MODEL_TT)
+	@cat $(MODEL_TT)
 
 # ------------------------------------------------------------------------------
 # Test-mode counter

@@ -10,8 +10,10 @@ module qvco_model #(
   parameter real VTP       = 0.70,     // load PMOS threshold, V
   parameter real BETA      = 4.0e-4,   // load diode, A/V^2
   parameter real TAIL_GAIN = 2.0,      // tail current per tuning current
+  parameter real V_OFFSET  = 0.0,      // replica loop offset at the load, V
   parameter real C_NODE    = 40e-15,   // ring node with loads and wiring, F
   parameter real K_DELAY   = 5.5,      // period over stage RC, four stages
+  parameter real K_SLOPE   = 0.0,      // rise of K_DELAY per hertz of ring frequency, s
   parameter real T_START   = 20e-9,    // en rising to full-swing phases, s
   parameter real ITUNE_MIN = 2e-6,     // A
   parameter real T_RESTART = 50e-9,    // missing-edge time-out, s
@@ -44,18 +46,25 @@ module qvco_model #(
     return VTP + $sqrt(2.0 * current / BETA);
   endfunction
 
-  // tail current set by the replica loop
+  // tail current set by the replica loop; its offset moves the load's
+  // operating point by V_OFFSET, which weighs most at the lowest overdrive
   function automatic real tail(input real current);
-    return TAIL_GAIN * current;
+    return TAIL_GAIN * current * (1.0 + 2.0 * V_OFFSET / $sqrt(2.0 * current / BETA));
   endfunction
 
-  // f = I / (k C Vsw)
+  // f = I / (k C Vsw) with k = K_DELAY + K_SLOPE f, the root of
+  // K_SLOPE f^2 + K_DELAY f = I / (C Vsw)
   function automatic real ring_frequency(input real current);
+    real rate, square;
     if (F_FORCE > 0.0)
       return F_FORCE;
     if (current < ITUNE_MIN)
       return 0.0;
-    return tail(current) / (K_DELAY * C_NODE * swing(current));
+    rate   = tail(current) / (C_NODE * swing(current));
+    square = K_DELAY * K_DELAY + 4.0 * K_SLOPE * rate;
+    if (square <= 0.0)
+      return 0.0;
+    return 2.0 * rate / (K_DELAY + $sqrt(square));
   endfunction
 
   function automatic bit can_ring(input int cycles);
