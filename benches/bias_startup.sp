@@ -25,7 +25,7 @@ Citune itune 0 1p
 * enable held low through a buf_2
 XENB 0 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 
-XDUT itune en ck0 ck90 ck180 ck270 ckdiv vdd 0 qvco
+XDUT itune en ck0 ck90 ck180 ck270 ckdiv restarted vdd 0 qvco
 
 * phase and prescaler loads
 XL0   ck0   0 0 vddl vddl l0   sky130_fd_sc_hd__clkbuf_4
@@ -36,7 +36,8 @@ CL0   ck0   0 20f
 CL90  ck90  0 20f
 CL180 ck180 0 20f
 CL270 ck270 0 20f
-XFF ckdiv 0 0 0 vddl vddl ffq sky130_fd_sc_hd__dfxtp_1
+XFF  ckdiv     0 0 0 vddl vddl ffq sky130_fd_sc_hd__dfxtp_1
+XFFR restarted 0 0 0 vddl vddl frq sky130_fd_sc_hd__dfxtp_1
 
 .tran 1n 4u uic
 

@@ -26,6 +26,8 @@ from measure import bench, model, waveform  # noqa: E402
 FIT_CURRENTS = (25e-6, 60e-6, 150e-6)
 PROBE_HZ     = 1e9
 GUESS_K      = 6.0
+GUESS_START  = 20e-9
+KICK_S       = 0.2e-9
 SETTLE       = 5
 MEASURED     = 5
 TOP_CELL     = ROOT / "cells" / "qvco.spice"
@@ -182,16 +184,19 @@ def run_bias(corner: bench.Corner, itune: float, wiring) -> dict:
             "node": (printed["node_fp"] + printed["node_fn"]) / 2}
 
 
-def run_ring(corner: bench.Corner, itune: float, guess: float) -> tuple[float, int]:
-    """Ring period at one current; a run that is not yet steady is run again twice as long."""
+def run_ring(corner: bench.Corner, itune: float, guess: float) -> tuple[float, float, int]:
+    """Ring period and start time at one current; a run that is not yet steady
+    is run again twice as long."""
     length = SETTLE + MEASURED
     for attempt in (1, 2):
         name = f"ring_{itune * 1e6:.0f}u_{attempt}"
         simulate(corner, name, ring_deck(corner, itune, length * guess))
         table = waveform.read_table(corner.folder / name / "waves.txt")
         time = waveform.column(table, "time")
+        differential = waveform.column(table, "v(o0p)-v(o0n)")
         try:
-            return model.steady_period(time, waveform.column(table, "v(o0p)-v(o0n)")), attempt
+            return (model.steady_period(time, differential),
+                    model.start_time(time, differential, KICK_S), attempt)
         except model.ModelError as error:
             reason = error
         length *= 2
@@ -211,7 +216,7 @@ def fit_bias(corner: bench.Corner, currents=FIT_CURRENTS) -> tuple[model.Paramet
     node = sum(point["node"] for point in points) / len(points)
     parameters = model.Parameters(VDD=corner.vdd, VTP=vtp, BETA=beta, TAIL_GAIN=gain,
                                   V_OFFSET=offset, C_NODE=node, K_DELAY=GUESS_K,
-                                  K_SLOPE=0.0)
+                                  K_SLOPE=0.0, T_START=GUESS_START)
     return parameters, points
 
 
@@ -220,17 +225,21 @@ def fit(corner: bench.Corner, currents=FIT_CURRENTS) -> tuple[model.Parameters, 
     parameters, points = fit_bias(corner, currents)
     for point in points:
         guess = 1 / parameters.frequency(point["itune"])
-        point["period"], point["runs"] = run_ring(corner, point["itune"], guess)
+        point["period"], point["start"], point["runs"] = run_ring(
+            corner, point["itune"], guess)
     parameters.K_DELAY, parameters.K_SLOPE = model.fit_delay(
         [point["itune"] for point in points], [point["period"] for point in points],
         parameters)
+
+    # the slowest start, at the lowest fit current, is the enable latency
+    parameters.T_START = max(point["start"] for point in points)
     return parameters, points
 
 
 def print_fit(parameters: model.Parameters, points: list[dict],
               ring: bool = True) -> None:
     names = [name for name, _ in parameters.items()
-             if ring or name not in ("K_DELAY", "K_SLOPE")]
+             if ring or name not in ("K_DELAY", "K_SLOPE", "T_START")]
     for name in names:
         print(f"{name.lower()} = {getattr(parameters, name):.6e}")
     for point in points:
@@ -240,6 +249,7 @@ def print_fit(parameters: model.Parameters, points: list[dict],
         print(f"node_ff_{label} = {point['node'] * 1e15:.2f}")
         if ring:
             print(f"ring_ghz_{label} = {1e-9 / point['period']:.4f}")
+            print(f"start_ns_{label} = {1e9 * point['start']:.2f}")
 
 
 # ------------------------------------------------------------------------------

@@ -26,7 +26,7 @@ Ven enin 0 pwl(0 0 5n 0 5.1n {vdd} {toff} {vdd} {toff + 100p} 0 {ton} 0
 + {ton + 100p} {vdd})
 XENB enin 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
 
-XDUT itune en ck0 ck90 ck180 ck270 ckdiv vdd 0 qvco
+XDUT itune en ck0 ck90 ck180 ck270 ckdiv restarted vdd 0 qvco
 
 * phase loads: clkbuf_4 and 20 fF each
 XL0   ck0   0 0 vddl vddl l0   sky130_fd_sc_hd__clkbuf_4
@@ -38,11 +38,14 @@ CL90  ck90  0 20f
 CL180 ck180 0 20f
 CL270 ck270 0 20f
 
-* ckdiv into a flip-flop clock pin
-XFF ckdiv 0 0 0 vddl vddl ffq sky130_fd_sc_hd__dfxtp_1
+* ckdiv and restarted into flip-flop clock pins
+XFF  ckdiv     0 0 0 vddl vddl ffq sky130_fd_sc_hd__dfxtp_1
+XFFR restarted 0 0 0 vddl vddl frq sky130_fd_sc_hd__dfxtp_1
 
+* At 20 uA the fastest ring edge takes about 300 ps, so a 25 ps step limit
+* moves the crossings by under 0.02 ns and saves a quarter of the run.
 .option trtol=1
-.tran 10p {tstop}
+.tran {itune > 99u ? 10p : 25p} {tstop}
 
 .control
 set wr_singlescale
@@ -50,10 +53,10 @@ set wr_vecnames
 option numdgt=7
 save i(vdd) v(en) v(ck0) v(ck90) v(ck180) v(ck270) v(ckdiv)
 + v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n)
-+ v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.vbn) v(xdut.vbn_ring) v(itune)
++ v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.vbn) v(xdut.vbn_ring) v(itune) v(restarted)
 run
 wrdata waves.txt i(vdd) v(en) v(ck0) v(ck90) v(ck180) v(ck270) v(ckdiv)
 + v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n)
-+ v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.vbn) v(xdut.vbn_ring) v(itune)
++ v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.vbn) v(xdut.vbn_ring) v(itune) v(restarted)
 .endc
 .end

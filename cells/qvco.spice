@@ -5,10 +5,11 @@
 * between the core, the converters and the enable block are not drawn yet and
 * carry estimated loads at this level.
 
-.subckt qvco itune en ck0 ck90 ck180 ck270 ckdiv vdd vss
+.subckt qvco itune en ck0 ck90 ck180 ck270 ckdiv restarted vdd vss
 
-* enable and kick
-XEN   en vbn vbn_ring kick enb vdd vss qvco_enable
+* enable, kick and restart path
+XEN   en ck0 ck90 ck180 ck270 vbn vbn_ring kick enb restarted vdd vss
++ qvco_enable
 
 * ring and replica bias
 XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep vrep kick
@@ -33,7 +34,8 @@ XPD270 ck270 vdd vss qvco_prescaler_dummy
 * ------------------------------------------------------------------------------
 * Ring nodes run about 40 um to their converters on metal 2 at about 0.15 fF/um.
 * en runs to the enable block and the pull-ups of all four converters, enb to
-* the prescaler.
+* the prescaler. Each phase also runs to its sense inverter in the enable
+* block, and restarted about 60 um to the counter.
 
 CW0P  o0p      vss 6f
 CW0N  o0n      vss 6f
@@ -55,5 +57,6 @@ CWC1  ck90     vss 5f
 CWC2  ck180    vss 5f
 CWC3  ck270    vss 5f
 CWDV  ckdiv    vss 5f
+CWRS  restarted vss 9f
 
 .ends qvco

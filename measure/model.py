@@ -11,7 +11,9 @@ fast cold corner, so f solves K_SLOPE f^2 + K_DELAY f = I_tail / (C_NODE Vsw).
 
 The swing, tail current and node capacitance come from the bias operating
 point, and K_DELAY and K_SLOPE from the ring period of the extracted core at
-the same currents. The parameter set is written to and read from the
+the same currents. T_START, the enable latency, is the time from the kick to
+90 % of the final swing of that ring at the lowest fit current. The
+parameter set is written to and read from the
 SystemVerilog header that the model includes.
 """
 
@@ -32,6 +34,7 @@ ITUNE_LOW       = 20e-6
 F_REF           = 1e9
 WINDOW          = 2
 STEADY          = 0.005
+START_FRACTION  = 0.9
 RING_NODE       = re.compile(r"^o[0-3][pn]$")
 TAIL_NODE       = re.compile(r"^xring_(tail[0-3])$")
 
@@ -54,6 +57,7 @@ class Parameters:
     C_NODE:    float
     K_DELAY:   float
     K_SLOPE:   float
+    T_START:   float
 
     def overdrive(self, itune: float) -> float:
         return math.sqrt(2 * itune / self.BETA)
@@ -171,6 +175,38 @@ def steady_period(time: np.ndarray, differential: np.ndarray,
     return float(last)
 
 
+def start_time(time: np.ndarray, differential: np.ndarray, kick: float,
+               fraction: float = START_FRACTION) -> float:
+    """Time from the kick to the first half cycle within fraction of the final swing.
+
+    Each half cycle runs between zero crossings of the differential output
+    after the kick, and its swing is its largest magnitude. The final swing is
+    the mean of the last two half cycles. Raises ModelError when the run holds
+    fewer than four half cycles after the kick or none reaches the fraction.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(differential, dtype=float)
+    if time.size != values.size or time.size < 2:
+        raise ModelError("start time needs a time and a differential column")
+    edges = crossings(time, values, 0.0, "both")
+    edges = edges[edges > kick]
+    if edges.size < 5:
+        raise ModelError(f"{max(edges.size - 1, 0)} half cycles after the kick, 4 needed")
+    peaks, moments = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            continue
+        index = np.flatnonzero(inside)[np.argmax(np.abs(values[inside]))]
+        peaks.append(abs(values[index]))
+        moments.append(time[index])
+    final = float(np.mean(peaks[-2:]))
+    for peak, moment in zip(peaks, moments):
+        if peak >= fraction * final:
+            return float(moment - kick)
+    raise ModelError("no half cycle reaches the final swing")
+
+
 # ------------------------------------------------------------------------------
 # Extracted wiring of the ring
 # ------------------------------------------------------------------------------
@@ -284,14 +320,10 @@ def param_diff_pct(fresh: Parameters, committed: Parameters) -> float:
 MACRO = "QVCO_MODEL_TT"
 
 
-# enable latency is not fitted here; it keeps the model's own value
-FIXED = {"T_START": 20e-9}
-
-
 def header_text(parameters: Parameters, script: str, macro: str = MACRO,
                 generated: str = "`make model-params`") -> str:
     """One macro holding the parameter set, as the model's instances take it."""
-    items = parameters.items() + list(FIXED.items())
+    items = parameters.items()
     width = max(len(name) for name, _ in items)
     pairs = [f".{name:<{width}} ({value:.6e})" for name, value in items]
     body = ", \\\n    ".join(pairs)

@@ -12,7 +12,8 @@ import numpy as np
 from measure import waveform
 from measure.waveform import InputError, WaveformError
 
-FIGURES = ("freq", "divide_ratio", "startup", "duty", "quadrature", "low_level")
+FIGURES = ("freq", "divide_ratio", "startup", "duty", "quadrature", "low_level",
+           "restarts")
 PHASES  = ("ck0", "ck90", "ck180", "ck270")
 
 
@@ -32,6 +33,20 @@ def _cycles(text: str) -> int:
     if value < waveform.MIN_PERIODS:
         raise argparse.ArgumentTypeError(
             f"at least {waveform.MIN_PERIODS} cycles are needed")
+    return value
+
+
+def _time(text: str) -> float:
+    value = float(text)
+    if not value >= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not a time in s")
+    return value
+
+
+def _periods(text: str) -> int:
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError("at least 1 divided period is needed")
     return value
 
 
@@ -65,6 +80,14 @@ def parse_arguments(argv=None) -> argparse.Namespace:
         parser.add_argument(f"--{phase}", default=f"v({phase})")
     parser.add_argument("--ckdiv", default="v(ckdiv)")
     parser.add_argument("--en", default="v(en)")
+    parser.add_argument("--restarted", default="v(restarted)")
+    parser.add_argument("--start", type=_time,
+                        help="measure the start-up from this time in s, not from en")
+    parser.add_argument("--stop", type=_time,
+                        help="measure only the run up to this time in s")
+    parser.add_argument("--divided-periods", type=_periods,
+                        default=waveform.DIVIDED_PERIODS,
+                        help="ckdiv periods in the divide-ratio window (default 2)")
     parser.add_argument("--vbp", default="v(itune)",
                         help="the designed low level of the ring nodes")
     parser.add_argument("--ring", type=_ring,
@@ -75,7 +98,11 @@ def parse_arguments(argv=None) -> argparse.Namespace:
                         default=waveform.CM_AGREE_LIMIT_MV)
     parser.add_argument("--figures", type=_figures, required=True,
                         help=",".join(FIGURES))
-    return parser.parse_args(argv)
+    arguments = parser.parse_args(argv)
+    if arguments.stop is not None and arguments.start is not None \
+            and not arguments.stop > arguments.start:
+        parser.error("--stop must lie after --start")
+    return arguments
 
 
 def _report(figure: str, message: str) -> None:
@@ -93,6 +120,11 @@ class Run:
     """One table with its arguments; the start-up is measured once."""
 
     def __init__(self, table, arguments):
+        if arguments.stop is not None:
+            kept = waveform.column(table, "time") <= arguments.stop
+            if np.count_nonzero(kept) < 2:
+                raise InputError(f"the run has no time points before {arguments.stop:g} s")
+            table = {name: values[kept] for name, values in table.items()}
         self.table = table
         self.arguments = arguments
         self.time = waveform.column(table, "time")
@@ -112,7 +144,7 @@ class Run:
             self._startup = waveform.startup(
                 self.time, self.signal(self.arguments.en), self.phases(),
                 self.arguments.vdd, ring, self.arguments.cm_band_mv,
-                self.arguments.cm_agree_mv)
+                self.arguments.cm_agree_mv, self.arguments.start)
         return self._startup
 
 
@@ -138,7 +170,8 @@ def _divide_ratio(run):
     # while the prescaler settles with en low is never counted.
     result = run.startup()
     started = result.enable_s + 1e-9 * result.startup_ns
-    yield "divide_ratio", waveform.divide_ratio(run.time, ck0, ckdiv, vdd, started), 4
+    yield "divide_ratio", waveform.divide_ratio(
+        run.time, ck0, ckdiv, vdd, started, run.arguments.divided_periods), 4
 
 
 def _startup(run):
@@ -179,6 +212,11 @@ def _low_level(run):
         run.time, nodes, low, arguments.vdd, period, cycles=arguments.cycles), 2
 
 
+def _restarts(run):
+    yield "restarts", waveform.pulse_count(
+        run.time, run.signal(run.arguments.restarted), run.arguments.vdd), 0
+
+
 MEASURES = {
     "freq":         _freq,
     "divide_ratio": _divide_ratio,
@@ -186,6 +224,7 @@ MEASURES = {
     "duty":         _duty,
     "quadrature":   _quadrature,
     "low_level":    _low_level,
+    "restarts":     _restarts,
 }
 
 

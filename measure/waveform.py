@@ -356,11 +356,13 @@ class Startup:
 def startup(time: np.ndarray, enable: np.ndarray, phases: Sequence[np.ndarray],
             vdd: float, ring: Sequence[np.ndarray] | None = None,
             cm_band_limit_mv: float = CM_BAND_LIMIT_MV,
-            cm_agree_limit_mv: float = CM_AGREE_LIMIT_MV) -> Startup:
-    """Time from enable to the first cycle of steady quadrature output.
+            cm_agree_limit_mv: float = CM_AGREE_LIMIT_MV,
+            event: float | None = None) -> Startup:
+    """Time from enable, or from a given event, to steady quadrature output.
 
     Cycles are those of ck0 between rising VDD/2 crossings, beginning at or
-    after the last rising VDD/2 crossing of en. A cycle is good when each of
+    after the last rising VDD/2 crossing of en, or at or after event (in s)
+    when it is given, for a run in which en stays high. A cycle is good when each of
     the four phases goes below 10 % and above 90 % of VDD inside it and every
     spacing of phase_spacings_deg lies within 90 +/- 20 degrees (which also
     puts the rises in the order 0, 90, 180, 270). The start-up cycle is the
@@ -379,11 +381,16 @@ def startup(time: np.ndarray, enable: np.ndarray, phases: Sequence[np.ndarray],
     """
     level = MID_FRACTION * vdd
 
-    # enable edge
-    enable_rises = crossings(time, enable, level)
-    if len(enable_rises) == 0:
-        raise WaveformError("en never rises through VDD/2")
-    enable_s = enable_rises[-1]
+    # enable edge, or the given event
+    if event is None:
+        enable_rises = crossings(time, enable, level)
+        if len(enable_rises) == 0:
+            raise WaveformError("en never rises through VDD/2")
+        enable_s = enable_rises[-1]
+    else:
+        if not time[0] <= event < time[-1]:
+            raise InputError(f"the event at {1e9 * event:.2f} ns lies outside the run")
+        enable_s = event
 
     # ck0 cycles after enable
     rises = [crossings(time, values, level) for values in phases]
@@ -437,6 +444,12 @@ def startup(time: np.ndarray, enable: np.ndarray, phases: Sequence[np.ndarray],
             result.fault = (f"ring cell common modes differ by {spread:.1f} mV, "
                             f"limit {cm_agree_limit_mv:g} mV")
     return result
+
+
+def pulse_count(time: np.ndarray, values: np.ndarray, vdd: float) -> int:
+    """Rising VDD/2 crossings of a pulse output; one that starts high counts too."""
+    level = MID_FRACTION * vdd
+    return len(crossings(time, values, level)) + int(values[0] >= level)
 
 
 def fall_residual_pct(time: np.ndarray, nodes: Sequence[np.ndarray],

@@ -119,13 +119,13 @@ module qvco_model #(
         end
         stop_phases();
 
-        // missing-edge detector re-fires the kick
+        // missing-edge detector: the kick fires as the restarted pulse ends
         if ($realtime - last_edge < T_RESTART * PS)
           #(T_RESTART * PS - ($realtime - last_edge));
         restarted = 1'b1;
         #(T_PULSE * PS) restarted = 1'b0;
         last_edge = $realtime;
-        #((T_START - T_PULSE) * PS);
+        #(T_START * PS);
       end
     end
     wait (en !== 1'b1);

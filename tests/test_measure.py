@@ -26,7 +26,7 @@ ENABLE = 5e-9
 START  = 12.3e-9
 CM     = 1.3
 
-FIGURE_LINE = re.compile(r"^[a-z_]+ = -?\d+\.\d+$")
+FIGURE_LINE = re.compile(r"^[a-z_]+ = -?\d+(\.\d+)?$")
 QUADRATURE  = (0.0, 90.0, 180.0, 270.0)
 PHASE_NAMES = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 RING_NAMES  = tuple(f"v(a{cell}{side})" for cell in range(4) for side in "pn")
@@ -424,6 +424,40 @@ def test_common_mode_band_worst_cell(bands):
     assert result.startup_ns == pytest.approx(7.3, abs=1e-3)
 
 
+@pytest.mark.parametrize("event, expected", [(10e-9, 2.3), (20e-9, 0.3)])
+def test_startup_from_an_event(event, expected):
+    # en rises at 5 ns and the steady run begins with the ck0 rise at 12.3 ns.
+    # From an event at 10 ns the first cycle counted is the one at 10.3 ns.
+    table = vco_table()
+    result = waveform.startup(table["time"], table["v(en)"],
+                              [table[name] for name in PHASE_NAMES], VDD,
+                              event=event)
+    assert result.startup_ns == pytest.approx(expected, abs=1e-3)
+    assert result.enable_s == event
+
+
+@pytest.mark.parametrize("event", [-1e-9, 40e-9])
+def test_startup_event_outside_the_run(event):
+    table = vco_table()
+    with pytest.raises(waveform.InputError, match="outside the run"):
+        waveform.startup(table["time"], table["v(en)"],
+                         [table[name] for name in PHASE_NAMES], VDD, event=event)
+
+
+@pytest.mark.parametrize("rises, expected", [([], 0), ([3e-9], 1), ([3e-9, 9e-9, 21e-9], 3)])
+def test_pulse_count(rises, expected):
+    time = grid(30e-9)
+    wave = pulses(time, np.array(rises), np.array(rises) + 2e-9)
+    assert waveform.pulse_count(time, wave, VDD) == expected
+
+
+def test_pulse_count_of_an_output_that_starts_high():
+    time = grid(30e-9)
+    wave = pulses(time, np.array([10e-9]), np.array([2e-9, 12e-9]))
+    wave[:np.searchsorted(time, 2e-9 - EDGE)] = VDD
+    assert waveform.pulse_count(time, wave, VDD) == 2
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -567,3 +601,89 @@ def test_main_job_fails_on_a_simulation_error(tmp_path, capsys):
 
 def test_main_job_fails_without_a_run(tmp_path):
     assert main_job.main([str(tmp_path / "none"), "--corner", "tt", "--itune", "20u"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Restart runs: event, window end, restart pulses
+# ------------------------------------------------------------------------------
+
+def restart_table(end=40e-9, restarts=()):
+    table = vco_table(end=end)
+    time = table["time"]
+    rises = np.array(restarts, dtype=float)
+    table["v(restarted)"] = pulses(time, rises, rises + 3e-9)
+    return table
+
+
+def test_cli_startup_from_start_option(tmp_path, capsys):
+    path = write_table(tmp_path / "waves.txt", restart_table())
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--start", "10e-9",
+                             "--figures", "startup"])
+    assert code == 0
+    assert figures(capsys.readouterr().out) == [("startup_ns", 2.3)]
+
+
+def test_cli_stop_cuts_the_run(tmp_path, capsys):
+    # The ring stops at 25 ns; measured only up to 25 ns it runs to the end.
+    table = vco_table(stop=25e-9)
+    path = write_table(tmp_path / "waves.txt", table)
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--figures", "startup"])
+    assert code == 0 and figures(capsys.readouterr().out) == []
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--stop", "25e-9",
+                             "--figures", "startup"])
+    assert code == 0
+    assert figures(capsys.readouterr().out) == [("startup_ns", 7.3)]
+
+
+def test_cli_stop_before_start_fails(tmp_path):
+    path = write_table(tmp_path / "waves.txt", restart_table())
+    with pytest.raises(SystemExit) as exit_status:
+        vco_figures.main(["--table", str(path), "--vdd", "1.8", "--start", "20e-9",
+                          "--stop", "10e-9", "--figures", "startup"])
+    assert exit_status.value.code == 2
+
+
+def test_cli_start_outside_the_run_fails(tmp_path, capsys):
+    path = write_table(tmp_path / "waves.txt", restart_table())
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--start", "50e-9",
+                             "--figures", "startup"])
+    output = capsys.readouterr()
+    assert code == 1
+    assert figures(output.out) == []
+    assert "outside the run" in output.err
+
+
+@pytest.mark.parametrize("restarts", [(), (8e-9,), (8e-9, 20e-9, 31e-9)])
+def test_cli_counts_restarts(tmp_path, capsys, restarts):
+    path = write_table(tmp_path / "waves.txt", restart_table(restarts=restarts))
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--figures", "restarts"])
+    assert code == 0
+    assert figures(capsys.readouterr().out) == [("restarts", len(restarts))]
+
+
+def test_cli_restarts_without_the_signal_fails(tmp_path, capsys):
+    path = write_table(tmp_path / "waves.txt", vco_table())
+    code = vco_figures.main(["--table", str(path), "--vdd", "1.8", "--figures", "restarts"])
+    output = capsys.readouterr()
+    assert code == 1
+    assert figures(output.out) == []
+    assert "v(restarted)" in output.err
+
+
+def test_cli_divide_ratio_over_one_period(tmp_path, capsys):
+    # One ckdiv period after the start-up at 12.3 ns, not two.
+    table = vco_table(end=33e-9)
+    table["v(ckdiv)"] = clock(table["time"], 16 * PERIOD, DELAY + 50e-12 - 2 * PERIOD)
+    path = write_table(tmp_path / "waves.txt", table)
+    arguments = ["--table", str(path), "--vdd", "1.8", "--figures", "divide_ratio"]
+    assert vco_figures.main(arguments) == 0
+    assert figures(capsys.readouterr().out) == []
+    assert vco_figures.main(arguments + ["--divided-periods", "1"]) == 0
+    assert figures(capsys.readouterr().out) == [("divide_ratio", 16.0)]
+
+
+def test_cli_divided_periods_must_be_positive(tmp_path):
+    path = write_table(tmp_path / "waves.txt", vco_table())
+    with pytest.raises(SystemExit):
+        vco_figures.main(["--table", str(path), "--vdd", "1.8", "--divided-periods", "0",
+                          "--figures", "divide_ratio"])

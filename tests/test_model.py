@@ -20,7 +20,7 @@ CASES = REPOSITORY / "tests" / "cases" / "model"
 
 def typical():
     return Parameters(VDD=1.8, VTP=0.7, BETA=4e-4, TAIL_GAIN=2.0, V_OFFSET=0.0,
-                      C_NODE=40e-15, K_DELAY=5.5, K_SLOPE=0.0)
+                      C_NODE=40e-15, K_DELAY=5.5, K_SLOPE=0.0, T_START=20e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -265,3 +265,40 @@ def test_header_round_trip(tmp_path):
 def test_header_refuses(name):
     with pytest.raises(ModelError):
         model.read_header(CASES / name)
+
+
+# ------------------------------------------------------------------------------
+# Start-up from the kick
+# ------------------------------------------------------------------------------
+
+def growing_ring(rate=2e8, period=4e-9, kick=0.2e-9, stop=60e-9):
+    time = np.linspace(0, stop, 60001)
+    envelope = np.minimum(0.01 * np.exp(rate * np.maximum(time - kick, 0)), 1.0)
+    return time, envelope * np.sin(2 * np.pi * (time - kick) / period)
+
+
+def test_start_time_known_answer():
+    # the envelope reaches 0.9 at ln(90) / rate after the kick; the half-cycle
+    # peak that first clears it lies within half a period after that
+    time, values = growing_ring()
+    expected = math.log(90) / 2e8
+    found = model.start_time(time, values, 0.2e-9)
+    assert expected - 0.1e-9 <= found <= expected + 2.1e-9
+
+
+def test_start_time_doubles_with_slower_growth():
+    time, fast = growing_ring(rate=2e8, stop=80e-9)
+    _, slow = growing_ring(rate=1e8, stop=80e-9)
+    ratio = model.start_time(time, slow, 0.2e-9) / model.start_time(time, fast, 0.2e-9)
+    assert 1.7 < ratio < 2.3
+
+
+def test_start_time_refuses_a_dead_ring():
+    time = np.linspace(0, 50e-9, 5001)
+    with pytest.raises(ModelError):
+        model.start_time(time, 1e-3 * np.ones_like(time), 0.2e-9)
+
+
+def test_start_time_refuses_garbled_columns():
+    with pytest.raises(ModelError):
+        model.start_time(np.arange(10.0), np.arange(5.0), 0.0)
