@@ -7,7 +7,7 @@ CONFIG  := signoff/qvco.toml
 CORNER  ?= tt
 ITUNE   ?= 200u
 
-.PHONY: all setup build test vco mismatch crossings model-params counter flow signoff pending clean
+.PHONY: all setup build test vco mismatch crossings model-params counter flow plots signoff pending clean
 SETUP   := build/setup.done
 
 all: build
@@ -21,7 +21,7 @@ setup: $(SETUP)
 $(SETUP):
 	apt-get update -qq
 	apt-get install -y -qq --no-install-recommends make patch
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest matplotlib
 	mkdir -p $(dir $@) && touch $@
 
 # the drawn core, from its klayout.db script; PYTHON_EXE is the machine's
@@ -109,6 +109,13 @@ FLOW_OUT := build/flow
 flow:
 	@mkdir -p $(FLOW_OUT)
 	SIGNOFF_DIR=$(abspath $(FLOW_OUT)) $(PYTHON) flow/counter_flow.py
+
+# the datasheet's curves from the spec folder of one sign-off run
+RUN ?= build/signoff/qvco/spec
+
+plots: $(SETUP)
+	$(PYTHON) doc/plot_curves.py $(RUN)
+	$(PYTHON_EXE) layout/plot_core.py
 
 signoff: build
 	signoff run signoff/core.toml
