@@ -13,10 +13,19 @@ Two converters, on ring cells 0 and 2, give CMOS clocks at 0, 90, 180 and
 prescaler divides ck0 by 16 for the on-chip frequency counter of the test
 mode.
 
-The ring and its replica bias are drawn as one core (Section 6). The figures
+A restart path re-fires the start-up kick whenever ck0 stops for about
+50 ns while en is high, and reports each restart on the restarted pin. The
+test-mode counter (Section 4) counts ckdiv over 256 periods of the tester's
+10 MHz reference and screens the die's tuning range against two pin-set
+thresholds. A real-number model in SystemVerilog (Section 5), fitted from
+block benches at each corner, gives the frequency against tuning current,
+the four phases, ckdiv, the enable latency and the restart behaviour to the
+counter's bench.
+
+The ring and its replica bias are drawn as one core (Section 8). The figures
 in this datasheet come from the sign-off run, which simulates the extracted
 core with the converters, enable block and prescaler as schematics with
-estimated wire loads (Section 5).
+estimated wire loads (Section 7).
 
 2 Ports
 =======
@@ -46,6 +55,10 @@ The top cell ``qvco`` has the ports below.
    * - ckdiv
      - output
      - ck0 divided by 16, held low while en is low
+   * - restarted
+     - output
+     - A pulse of 1.8 to 4.8 ns each time the restart path re-fires the
+       kick, low while en is low. It drives the counter's restart flag.
 
 3 Operation
 ===========
@@ -77,7 +90,27 @@ is switched to Vbn through a transmission gate, and a one-shot pulls one
 output of cell 0 low for a short pulse, so the differential mode starts from
 a known imbalance. Every ring node carries an equal kick device.
 
-3.3 Phases and prescaler
+3.3 Restart of a stopped ring
+-----------------------------
+
+The kick fires on the rising edge of en. A ring that stops while en stays
+high, or that never starts because en rose before the supply or the tuning
+current, is started again by the restart path in the enable block. Two
+timers watch ck0, one while it is low and one while it is high, and each is
+cleared by the other level. A timer that runs out raises restarted for one
+slow stage and re-fires the kick as the pulse ends, and both timers then
+start again. The time-out is 57 ns at tt and 35 to 93 ns over the corners
+(40 to 100 ns for the first time-out after en rises), above the longest
+start-up from enable and the slowest ring's half period. These time-outs
+and the pulse widths were measured on the enable block alone, in a
+five-corner scratch bench with ck0 stopped that is not kept in the project.
+In the whole VCO the path fired only while the tuning current was absent,
+and never in a normal run (Section 7). While en
+is low both timer sources are off and both timers are clamped to vss, so
+the path draws only leakage. Every phase drives an equal pair of sense
+inverters in the enable block, so ck0 carries no extra load.
+
+3.4 Phases and prescaler
 ------------------------
 
 One converter on cell 0 gives ck0 and ck180, and one on cell 2 gives ck90 and
@@ -90,10 +123,359 @@ phases. The prescaler is two TSPC divide-by-4 stages, each a twisted ring of
 two flip-flops with every state in its cycle, so it needs no reset when its
 rail returns.
 
-4 Blocks
+4 Test mode
+===========
+
+4.1 Counter
+-----------
+
+The test mode screens each die's tuning range with the tester's 10 MHz
+reference. The counter ``qvco_counter`` (``rtl/qvco_counter.sv``, in
+sky130_fd_sc_hd) counts rising edges of ckdiv over 256 reference periods,
+which is 1600 counts for a 1 GHz ring, and stores one count measured at
+minimum tuning and one at maximum tuning. The tester applies the tuning
+current, raises start with tune_max set to select the count, waits for done
+and reads count and pass.
+
+The counter has three clock domains. ref_clk runs the sequence, the stored
+counts and the result. ckdiv (div_clk) runs at 9 to 190 MHz over corners and
+tuning, too slow at minimum tuning to sample the reference, so it runs only a
+two-flop synchroniser of the window and the 12-bit count. restarted clocks a
+sticky flag. Each domain is reset asynchronously by rst_n and released
+through its own two-flop synchroniser, except the flag, whose D input is
+constant.
+
+A rising edge of start aborts any measurement in progress, samples tune_max
+and clears only the stored count and valid bit that tune_max selects, so a
+minimum and a maximum can be measured in either order. For two periods the
+sequencer then holds clear, which resets the count, the window synchroniser
+and the restart flag, so a dead ring reads zero. The window opens one period
+later for exactly 256 periods. Five periods after it closes (500 ns, more
+than two periods of the slowest ckdiv) the count and its valid bit are
+stored and done is raised. A window in which restarted pulsed leaves its
+count invalid.
+
+pass is 1 only when both counts are valid, the count at minimum tuning is
+nonzero and at most thr_min, and the count at maximum tuning is at least
+thr_max. No fixed count floor is applied, because a ring that rings only in
+bursts after each re-fired kick can give more counts than the slowest good
+ring. Such a ring is rejected by its restarted pulses.
+
+The counter's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Timing
+     - Function
+   * - ref_clk
+     - input
+     - 1
+     - 10 MHz
+     - Tester reference
+   * - rst_n
+     - input
+     - 1
+     - asynchronous
+     - Active-low reset
+   * - start
+     - input
+     - 1
+     - ref_clk
+     - Rising edge starts a measurement and aborts one in progress
+   * - tune_max
+     - input
+     - 1
+     - ref_clk, at start
+     - 0 at minimum tuning, 1 at maximum tuning
+   * - thr_min
+     - input
+     - 12
+     - ref_clk
+     - Highest count accepted at minimum tuning
+   * - thr_max
+     - input
+     - 12
+     - ref_clk
+     - Lowest count accepted at maximum tuning
+   * - div_clk
+     - input
+     - 1
+     - up to 200 MHz
+     - ckdiv from the VCO
+   * - restarted
+     - input
+     - 1
+     - pulse of 2 to 6 ns
+     - The VCO's restart path re-fired the kick
+   * - count
+     - output
+     - 12
+     - ref_clk
+     - Stored count that tune_max selected at the last start, zero while
+       that measurement runs
+   * - done
+     - output
+     - 1
+     - ref_clk
+     - High from the end of a measurement to the next start or reset
+   * - pass
+     - output
+     - 1
+     - ref_clk
+     - Screening result, one period after its inputs
+
+The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Clock
+     - Width
+     - Reset
+     - Function
+   * - state, timer
+     - ref_clk
+     - 3, 9
+     - idle, 0
+     - Sequence and its period counter
+   * - start_last
+     - ref_clk
+     - 1
+     - 1
+     - Start edge detection, so a start held through reset launches nothing
+   * - clear
+     - ref_clk
+     - 1
+     - 0
+     - Clears the count, the window synchroniser and the restart flag
+   * - window
+     - ref_clk
+     - 1
+     - 0
+     - Counting window, 256 periods
+   * - tune_sel
+     - ref_clk
+     - 1
+     - 0
+     - tune_max sampled at start
+   * - count_min, count_max
+     - ref_clk
+     - 12 each
+     - 0
+     - Stored counts
+   * - valid_min, valid_max
+     - ref_clk
+     - 1 each
+     - 0
+     - Cleared by reset and by a start that selects the count, set at done
+       when no restart was seen
+   * - done, pass
+     - ref_clk
+     - 1 each
+     - 0
+     - Outputs
+   * - ref_reset_sync, restart_sync
+     - ref_clk
+     - 2 each
+     - 0
+     - Reset release, restart flag synchroniser
+   * - restart_flag
+     - restarted
+     - 1
+     - 0
+     - Set by restarted, cleared by rst_n and clear
+   * - div_reset_sync, window_sync
+     - div_clk
+     - 2 each
+     - 0
+     - Reset release, window synchroniser
+   * - edges
+     - div_clk
+     - 13
+     - 0
+     - Count of ckdiv rising edges, stops at 4096
+
+The sequence is timed below in ref_clk periods from the edge that samples
+start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Periods
+     - Time at 10 MHz
+   * - clear held
+     - 0 to 2
+     - 200 ns
+   * - window open
+     - 3 to 259
+     - 25.6 us
+   * - count, valid bit and done
+     - 264
+     - 500 ns after the window closes
+   * - pass updated
+     - 265
+     - 
+
+A stored count is the number of ckdiv rising edges in the window, within
+one count of the window length times the ring frequency over 16. It
+saturates at 4095 (2.56 GHz). The synchroniser delays the window's opening
+and closing alike, by two ckdiv edges. A ring that stops inside the window
+never gives the two closing edges, so at done each synchroniser stage that
+still holds the open window adds one count.
+
+4.2 Implementation
+------------------
+
+The counter goes through the kit's stock OpenROAD flow for sky130hd
+(``flow/counter_flow.py`` with ``flow/config.mk`` and
+``flow/constraint.sdc``). ref_clk is timed at 100 ns, ckdiv at 5 ns and
+restarted at 50 ns, as three asynchronous clocks, with a 5 % derate at the
+slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners. The table
+gives the sign-off run's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - Setup slack, slow / fast
+     - 1.379 / 3.997 ns
+   * - Hold slack, slow / fast
+     - 0.179 / 0.147 ns
+   * - Routing DRC errors, antenna nets
+     - 0, 0
+   * - Slew and capacitance violations
+     - 0, 0
+   * - Size
+     - 396 cells after synthesis, die 110 by 110 um
+
+5 Real-number model
+===================
+
+``model/qvco_model.sv`` models the VCO for the counter's bench. Its ring
+frequency follows the delay cell's physics. The swing is one load Vsg at the
+tuning current,
+
+    Vsw = VTP + Vov,  Vov = sqrt(2 itune / BETA),
+
+the replica loop sets the tail current,
+
+    I = TAIL_GAIN itune (1 + 2 V_OFFSET / Vov),
+
+and the frequency is
+
+    f = I / (K C_NODE Vsw),  K = K_DELAY + K_SLOPE f,
+
+with C_NODE the capacitance of one ring node with its loads and wiring. The
+phases follow at quarter periods, ckdiv toggles on every eighth rising edge
+of ck0, and the ring starts T_START after en rises. While en is low every
+output is low. If ck0 shows no edge for T_RESTART (nominally 50 ns) while en
+is high, the model pulses restarted for 5 ns and kicks the ring again. Two
+bench parameters make the ring dead (DEAD) or make it ring only for BURST
+cycles after each kick, and F_FORCE sets a frequency outside the tuning
+range.
+
+The parameters are fitted at each corner by block benches
+(``benches/model_blocks.py``) at 25, 60 and 150 uA, never at the compared
+currents. The bias bench is the extracted core with its ring held off,
+feeding switched delay cells with the ring's loads (a converter, the top
+cell's estimated wire and the core's extracted wiring read from the
+netlist). Its operating point gives the swing and the switched tail current
+(VTP, BETA, TAIL_GAIN, V_OFFSET), and an AC probe of one node gives C_NODE.
+The ring bench is the extracted core's own ring with its converter loads,
+started by one kick pulse. Its steady period gives K_DELAY and K_SLOPE, and
+T_START is the time from the kick to 90 % of its final swing at 25 uA. That
+latency starts with the tails already on, so it is shorter than the whole
+VCO's start-up from en (row startup), which includes the tail line's switch
+and the common mode's settling.
+
+``make model-params`` writes the typical set to ``model/qvco_model_tt.svh``,
+which the counter's bench includes. The model_fit bench fits afresh at tt
+and holds the committed set within 1 % (row model_params). The typical set
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Unit
+   * - VTP
+     - 0.670
+     - V
+   * - BETA
+     - 3.33e-3
+     - A/V2
+   * - TAIL_GAIN
+     - 1.909
+     - 
+   * - V_OFFSET
+     - 0.92
+     - mV
+   * - C_NODE
+     - 41.2
+     - fF
+   * - K_DELAY
+     - 6.57
+     - 
+   * - K_SLOPE
+     - -0.097
+     - per GHz
+   * - T_START
+     - 2.88
+     - ns
+
+model_fit runs the model itself in Icarus at 20, 110 and 200 uA, reads its
+frequency from the edges of ck0, and compares it with the whole VCO on the
+extracted core at the same currents. The table below gives the sign-off
+run's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, 20 / 110 / 200 uA (GHz)
+     - Extracted core, 20 / 110 / 200 uA (GHz)
+     - Worst error (%)
+   * - tt
+     - 0.1845 / 0.8538 / 1.4252
+     - 0.1887 / 0.8537 / 1.4298
+     - 2.23
+   * - ss_cold
+     - 0.1458 / 0.7179 / 1.2436
+     - 0.1456 / 0.7274 / 1.1970
+     - 3.90
+   * - ss_hot
+     - 0.2239 / 0.9284 / 1.4712
+     - 0.2282 / 0.9286 / 1.4637
+     - 1.85
+   * - ff_cold
+     - 0.2377 / 0.9409 / 1.4017
+     - 0.2397 / 0.9325 / 1.4436
+     - 2.90
+   * - ff_hot
+     - 0.2894 / 1.1732 / 1.8433
+     - 0.2976 / 1.1670 / 1.8697
+     - 2.76
+
+The tuning curve below draws the model at the five corners as lines and
+the extracted core's three points of each corner as markers (``make plots``,
+from the same run).
+
+.. image:: qvco_tuning.png
+   :alt: frequency against tuning current, five corners
+
+6 Blocks
 ========
 
-Each block is one subcircuit file in ``cells/``.
+Each analog block is one subcircuit file in ``cells/``. The counter and the
+model are SystemVerilog.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +494,8 @@ Each block is one subcircuit file in ``cells/``.
    * - qvco_core
      - Ring and bias, the drawn block (ports vrep and sense apart)
    * - qvco_enable
-     - Input buffer, gate-line switch, one-shot
+     - Input buffer, gate-line switch, kick one-shot, restart path with its
+       phase sense inverters
    * - qvco_converter
      - Ring cell pair to two complementary CMOS clocks
    * - qvco_tspc_div4, qvco_prescaler, qvco_prescaler_dummy
@@ -120,16 +503,24 @@ Each block is one subcircuit file in ``cells/``.
        the other phases
    * - qvco
      - Top level with the estimated wire loads outside the core
+   * - qvco_counter (``rtl/``)
+     - Test-mode frequency counter, sky130_fd_sc_hd
+   * - qvco_model (``model/``)
+     - Real-number model with its fitted typical set
 
-5 Characteristics
+7 Characteristics
 =================
 
 The characteristics below are from the sign-off run that CI made on a clean
-clone of the commit that drew the core (``signoff run signoff/qvco.toml``)
-over tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 110 C) and
-ff_cold and ff_hot (1.98 V, -40 and 110 C). They come from the extracted
-core, with the converters, enable block and prescaler as schematics with
-estimated wire loads.
+clone of commit 01eac67 (``.ci/run``, which runs ``signoff run
+signoff/qvco.toml``), whose circuits, benches and configurations are those
+of this datasheet. It covers tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
+-40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures
+come from the extracted core, with the converters, enable block and
+prescaler as schematics with estimated wire loads. signoff labels them
+"schematic" because those blocks have no layout. The model's figures come
+from the model in Icarus, and the counter's from logic simulation and the
+routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -158,52 +549,83 @@ estimated wire loads.
      - 131.7
      - 159.7
      - uA
+   * - Divide ratio, ckdiv
+     - 20 and 200 uA
+     - 16.00
+     - 16.00
+     - 16.00
+     - 
    * - Start-up from enable
      - 20 / 200 uA
      - 
      - 9.7 / 2.0
-     - 24.3 / 6.7
+     - 24.4 / 6.7
      - ns
    * - Start-up after en low for 20 ns
      - 200 uA
      - 
-     - 1.95
-     - 6.62
+     - 1.97
+     - 6.65
      - ns
+   * - Steady quadrature after a 100 ns supply ramp, en high
+     - 20 uA
+     - 
+     - 8.8
+     - 17.7
+     - ns
+   * - Steady quadrature after a tuning step, en high
+     - 200 to 20 / 20 to 200 uA
+     - 
+     - 17.1 / 5.3
+     - 41.2 / 8.7
+     - ns
+   * - Steady quadrature after the tuning current returns
+     - 200 ns absent, then 20 uA
+     - 
+     - 20.6
+     - 34.3
+     - ns
+   * - Restart pulses in a normal run
+     - vco and reenable benches
+     - 
+     - 0
+     - 0
+     - 
    * - Duty cycle
      - 1 GHz
-     - 48.99
-     - 50.8
-     - 50.8
+     - 48.94
+     - 50.7
+     - 50.74
      - %
    * - Quadrature error, nominal
      - 1 GHz
      - 
-     - 0.70
-     - 0.73
+     - 0.69
+     - 0.71
      - deg
    * - Quadrature error, 10 mismatch samples
      - 1 GHz, tt
-     - 2.18
+     - 1.39
      - 
-     - 6.12
+     - 9.13
      - deg
    * - Supply sensitivity
      - 800 MHz, 100 mV step
      - 
      - 0.03
-     - 0.87
+     - 0.86
      - %
    * - Power
      - 1 GHz
      - 
-     - 6.13
+     - 6.18
      - 
      - mW
-   * - Supply current, en low
+   * - Headroom of the supply current below six tuning currents plus 20 uA,
+       en low
      - 20 / 200 uA
-     - 
-     - 84 / 888
+     - 29.6 / 251
+     - 56.4 / 332
      - 
      - uA
    * - Phase level, en low
@@ -224,6 +646,18 @@ estimated wire loads.
      - 0.020
      - 0.022
      - us
+   * - Model against extracted core
+     - 20, 110, 200 uA
+     - 
+     - 2.23
+     - 3.90
+     - %
+   * - Counter against the model's count
+     - counter_tb, typical set
+     - 
+     - 0.81
+     - 
+     - counts
    * - Phase noise at 1 MHz, estimate from .noise
      - 1 GHz
      - 
@@ -231,13 +665,23 @@ estimated wire loads.
      - 
      - dBc/Hz
 
-The quadrature figure misses its limit of 5 degrees and stays open in
-``signoff/pending``. The supply current with en low is that of the tuning
-diode, replica and OTA, and the disabled bench holds it at least 30 uA below
-six tuning currents plus 20 uA at every corner. The 200-sample mismatch run
-and the crossed corners are kept in the design notes (Sections 7 and 8).
+The quadrature figure misses its limit of 5 degrees in one sample of ten and
+stays open in ``signoff/pending``. The 200-sample mismatch run and the
+crossed corners are kept in the design notes (Sections 7 and 8). The curves
+below come from the same run (``make plots``). The four phases at 1 GHz, tt,
+are shown over the last 3 ns of the converged run of the tuning search.
 
-6 Layout
+.. image:: qvco_phases.png
+   :alt: four phases at 1 GHz
+
+Start-up from enable at 20 uA, tt, is shown below with two phases, one ring
+cell's outputs and the mean of the eight ring nodes, which settles within
+about 8 ns and neither latches nor rings.
+
+.. image:: qvco_startup.png
+   :alt: start-up from enable with the ring common mode
+
+8 Layout
 ========
 
 The core is drawn by ``layout/qvco_core.py``, one klayout.db script that
@@ -282,16 +726,18 @@ results from the sign-off run of that configuration.
 
 The extraction is capacitance only. Each ring node carries 7.43 to 7.46 fF of
 the core's own wiring, against a design budget of 5 fF (design notes,
-Section 6).
+Section 6). With its converter and the estimated top-level wire a node
+totals 39.7 to 42.9 fF at tt (model bias bench), within the plan's 55 fF.
 
-7 Verification
+9 Verification
 ==============
 
 Every bench is a plain ngspice deck in ``benches/`` or a command bench that
 runs its own decks through the corner's model header. Every bench feeds the
 tuning current from an ideal sink behind 1 Mohm and 1 pF, drives en through a
 sky130_fd_sc_hd__buf_2, loads each phase with a sky130_fd_sc_hd__clkbuf_4 and
-20 fF and ckdiv with a sky130_fd_sc_hd__dfxtp_1 clock pin.
+20 fF, and ckdiv and restarted each with a sky130_fd_sc_hd__dfxtp_1 clock
+pin.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +748,7 @@ sky130_fd_sc_hd__buf_2, loads each phase with a sky130_fd_sc_hd__clkbuf_4 and
    * - vco
      - Whole VCO from enable at 20 and 200 uA
      - freq_ghz, divide_ratio, startup_ns, cm_band_mv, cm_spread_mv,
-       fall_residual_pct
+       fall_residual_pct, restarts
    * - vco_1ghz
      - Searches the tuning current for 1 GHz
      - duty_pct (each phase), power_mw, quadrature_error_deg
@@ -336,7 +782,36 @@ sky130_fd_sc_hd__buf_2, loads each phase with a sky130_fd_sc_hd__clkbuf_4 and
        bias_ua, total_ua, headroom_ua
    * - reenable
      - The vco bench with en low for 20 ns while the ring runs at 200 uA
-     - startup_ns after the second rising edge
+     - startup_ns after the second rising edge, restarts
+   * - restart_ramp
+     - en tied high through a 100 ns supply ramp, 20 uA
+     - startup_ns from the end of the ramp, divide_ratio, restarts
+   * - restart_step
+     - Tuning current stepped 200 to 20 to 200 uA with en high
+     - startup_ns after each step, divide_ratio, restarts
+   * - restart_absent
+     - Tuning current absent for 200 ns with en high, then 20 uA
+     - startup_ns from its return, divide_ratio, restarts
+   * - model_blocks
+     - The model's bias bench at 25, 60 and 150 uA (Section 5)
+     - tail_gain, swing_150u_v and the fitted bias parameters
+   * - model_params
+     - model_blocks with the ring bench, writes the corner's parameter set
+     - every model parameter
+   * - model_fit
+     - The fit, the model in Icarus and the whole VCO at 20, 110 and 200 uA
+     - error_pct, param_diff_pct (tt), every parameter, each frequency
+   * - counter_tb (no corners)
+     - The counter around the model's typical set in Icarus, 28
+       measurements and 173 checks
+     - failures, count_error
+   * - counter_reset (no corners)
+     - The counter from reset, every input driven, outputs sampled for x
+       and z
+     - unknown_outputs
+   * - counter_flow (no corners)
+     - The stock OpenROAD flow and its timing at the slow and fast corners
+     - setup_slack_ns, hold_slack_ns, violations
    * - core_ring (signoff/core.toml)
      - The extracted core in its top cell with converter loads, 200 uA
      - freq_ghz

@@ -160,7 +160,7 @@ Fix: the mirror is 8/0.5 um. The loop now has 21 dB of DC gain and 91 degrees
 of phase margin at ss_hot, 200 uA.
 
 1.10 Prescaler
--------------
+--------------
 
 - At 0.1 GHz input, ff_hot, the second stage lost counts (ratio 12). A
   0.15 um pfet_01v8 leaks about 90 nA there and raised a held low node to
@@ -249,7 +249,11 @@ ring-node capacitance at about 2.4 % of frequency per fF.
 Fix: none that meets the row yet. The attempts above are the recorded
 attempts, and the row stays in ``signoff/pending`` with its figure. A
 larger, separate Vbp device in the ring loads (its gate is on Vbp, not on
-the node) has not been tried.
+the node) has not been tried. It could at best remove the ring's share:
+with the 2.7 to 2.9 deg of spacing sigma of the 200-sample run (Section 8)
+and 1.4 deg of it in the ring, the rest is about 2.4 deg, and at that sigma
+about one sample in seven still has a spacing more than 5 deg off, so the
+row needs the converter's share cut as well.
 
 1.14 Supply sensitivity from the tail
 -------------------------------------
@@ -350,8 +354,8 @@ stage delay after its mid-swing crossing. The first cut read 6.5 to 24 %
 
 The figure of the sign-off run at every corner is in Section 3.
 
-1.19 Core wiring above its budget (open)
-----------------------------------------
+1.19 Core wiring above its budget
+---------------------------------
 
 Seen: each ring node carries 7.43 to 7.46 fF of the core's own wiring,
 against a budget of 5 fF (Section 6).
@@ -367,32 +371,190 @@ The replica at one end of the row gave 6.63 to 6.68 fF, matched, but gives
 up the common centroid of the ring cells about the replica, so it was not
 taken.
 
-Fix: none. The extracted core still meets the frequency rows (Section 6),
-and the budget stays open in ``signoff/pending``.
+Fix: none. The extracted core still meets the frequency rows (Section 6).
+The plan's target for a whole ring node is 55 fF with its wiring, and the
+model's bias bench reads 39.7 to 42.9 fF at tt on the extracted core
+(``model_blocks``, an AC probe of one node with its converter, estimated
+top-level wire and the core's extracted wiring), so only the 5 fF share set
+for the core's own wiring is exceeded. That share is a design budget, not a
+row of the specification, and is kept here.
+
+1.20 Model stage delay from a driven chain
+-------------------------------------------
+
+Seen: the model's first fit took the stage delay from a chain of schematic
+delay cells with the ring's loads, driven at a trial period and solved for
+T = 8 td. It read 2.5 to 3 % slower than the whole VCO, so the model was
+4.6 % low at tt and 7.1 % low at ff_hot (``signoff sim signoff/qvco.toml
+model_fit``, extracted core).
+
+Cause: the tail capacitors join each cell's tail to its antiphase partner's.
+A partner driven unlike the ring moved the measured delay by 8 %.
+
+Fix: the ring period comes from the extracted core's own ring with its
+converter loads and the top cell's estimated wire, started by one kick pulse
+on the kick pin (bench ``model_params`` and the ring part of
+``model_fit``). At ff_cold it reads the whole VCO within 0.1 % from 20 to
+200 uA. The fit currents are 25, 60 and 150 uA, so the compared currents
+20, 110 and 200 uA are never fitted.
+
+1.21 Model form at the corners
+------------------------------
+
+Seen: with a constant tail gain and a constant delay constant, the model
+missed 20 uA at ff_hot by 5.1 % and missed ff_cold by 15 to 22 %.
+
+Cause: the replica loop's offset raises the tail current per tuning current
+to 2.0 at 20 uA at ff_hot, where the load's overdrive is lowest. At ff_cold
+the delay constant K = T I / (C Vsw) rises from 6.5 to 9.2 between 20 and
+200 uA, close to linear in the ring frequency, and the tail current per
+tuning current is only 1.71 to 1.82 there. The cause of the rising delay
+constant is not isolated.
+
+Fix: the tail current is TAIL_GAIN itune (1 + 2 V_OFFSET / Vov), and
+K = K_DELAY + K_SLOPE f, both fitted per corner at 25, 60 and 150 uA. The
+model is then within 1.9 to 3.9 % at every corner (Section 3).
+
+1.22 Model fault stopped its own bench
+--------------------------------------
+
+Seen: the planted fault half_width_diode gave an error instead of a catch.
+At ss_cold the ring bench at 150 uA held three whole periods where four are
+needed, so the bench exited before printing the tail gain.
+
+Cause: with the tuning diode at half width every load carries twice the
+tuning current and the tail runs near 600 uA at 1.62 V, so the faulty ring
+barely oscillates.
+
+Fix: the rows that a fault reruns sit on the bias benches alone
+(``model_blocks``: swing, switched tail current and node capacitance), and the
+ring benches run only in ``model_fit`` and ``model_params``. The fault now
+reads a tail gain of 3.51 to 3.82 at every corner against 1.7 to 2.3.
+
+1.23 Model restart wait went negative
+-------------------------------------
+
+Seen: with the fitted enable latency of 2.9 ns the counter bench lost the
+counts of its burst rings (two misses, "no count").
+
+Cause: after a restart pulse the model waited T_START less the 5 ns pulse, a
+negative delay once T_START came from the ring bench instead of a fixed
+20 ns.
+
+Fix: the kick fires as the pulse ends, as in the enable block, and the ring
+starts T_START after it. The counter bench reads no miss.
+
+1.24 Counter read short when the ring stopped in the window
+-----------------------------------------------------------
+
+Seen: with en taken low 100 reference periods into a window at 110 uA, the
+count read 432 against the model's 433.58.
+
+Cause: the two-flop synchroniser of the window loses two ckdiv edges at the
+opening and gains them back from the two edges after the closing. A stopped
+ring never gives those.
+
+Fix: at done the reference side adds each synchroniser stage that still
+holds the open window to the count. The sum does not change as the closing
+edges arrive, so a running ring reads as before. The case reads 434.
+
+1.25 Counter setup slack
+------------------------
+
+Seen: 0.416 ns of setup slack at the slow corner in one flow run.
+
+Cause: the 12-bit saturation compare went through a 1.7 ns or4_1 at
+ss_n40C_1v60 into the count's enable.
+
+Fix: the count register is 13 bits and stops at 4096, so its top bit is the
+saturation flag. The slack is 1.379 ns at the slow corner (Section 3).
+
+1.26 Restart time-out spread
+----------------------------
+
+Seen: a gate-grounded PMOS source (0.42/20 um) into a capacitor with an
+inverter's trip at VDD/2 spread 2.9 to 1 over the corners, slowest at ss_hot.
+
+Cause: the source current falls with hole mobility at 110 C and with the
+supply at 1.62 V, and a MIM timing capacitor is high at the slow corners.
+
+Fix: the timer trips just above the NMOS threshold, which falls with
+temperature about as fast as the source current, and the timing capacitor is
+a PMOS gate. The time-out is 57.3 ns at tt, 35.2 ns at ff_cold and 93.0 ns
+at ss_hot (enable block alone, a scratch bench with ck0 stopped). Process
+and supply leave the 2.65 to 1 spread. Detectors with a PMOS current load
+read 2.7 to 3.1 to 1.
+
+1.27 First restart time-out after enable too long
+-------------------------------------------------
+
+Seen: the first time-out after en rose was 60 % long (90 ns at tt, 143 ns
+at ss_hot).
+
+Cause: as a source's channel formed at the rising en, the timer took its
+drain share of the 70 fF gate charge and fell 0.35 V below vss.
+
+Fix: one small PMOS switches both sources, and the timer clamps let go about
+4 ns after en rises (a slow inverter on a MOS capacitor), so the clamp sinks
+that charge. The first time-out is 39.7 to 99.5 ns over the corners.
+
+1.28 Restart clear and pulse stages
+-----------------------------------
+
+Seen: the timers' clear stage, first with a 4 um channel, was pulled 0.4 V
+below vss. A long-channel (8 um) pulse stage coupled the trip edge into its
+own output, 0.8 V past both rails.
+
+Cause: the timers' fall couples through the clear gates, and the long gate
+couples the trip edge into the pulse stage's output.
+
+Fix: the clear stage is 0.5 um long (its PMOS 0.84 um wide). The pulse is
+set by a 1 um driver with a 140 fF MOS capacitor on its output.
+
+1.29 Tail wiring imbalance
+--------------------------
+
+Seen: the drawn tail nodes carry unequal wiring from the tail capacitors'
+bottom plates (tail0 4.94, tail1 4.32, tail2 7.19, tail3 6.24 fF).
+
+Cause: the bottom plates of the tail capacitors and their links to the
+tails are drawn unequally, as the extraction of the core shows.
+
+Fix: none. Its effect was measured. The nominal quadrature error at 1 GHz,
+tt, with no mismatch is 0.31 deg on the schematic core (``signoff sim
+signoff/qvco.toml vco_1ghz --corner tt --schematic``, run before the restart
+path was added) and 0.70 deg on the extracted core in the sign-off run of
+that time (0.69 deg in the run of Section 3). The drawn core's wiring, the
+tail imbalance included, so adds about 0.4 deg of systematic error, against
+the 5 deg limit and the 2.8 to 3.1 deg of mismatch sigma of Section 8.
 
 2 Simulation cost
 =================
 
 One whole-VCO run of the vco bench at tt takes about 0.4 CPU seconds per
 simulated nanosecond on this machine (60 ns at 200 uA in 25 s, one thread).
-The 20 uA runs simulate 480 ns
-because the divide ratio needs two whole ckdiv periods at about 0.2 GHz.
-The whole of ``.ci/run`` on a clean clone took about 28 minutes on 8 cores
-while ``make mismatch`` shared the machine. Of that, the VCO's rows took
-20 minutes and its planted fault 2 minutes.
+The 20 uA runs simulate 480 ns because the divide ratio needs two whole
+ckdiv periods at about 0.2 GHz. Their step limit is 25 ps instead of the
+10 ps of the 200 uA runs, which took 125 s instead of 162 s at tt, 20 uA,
+with the frequency unchanged at 0.1887 GHz and the start-up moved from 9.72
+to 9.74 ns (``signoff sim signoff/qvco.toml vco --corner tt --at itune=20u``
+on both decks). The restart runs take 110 to 170 s each and model_fit about
+105 s a corner. The whole of ``.ci/run`` on a clean clone of commit 01eac67
+took 16 minutes on 8 cores with nothing else running: the VCO's rows 14
+minutes (857 s), its three planted faults 50 s, and the core's sign-off
+about 1 minute.
 
 3 Corner runs
 =============
 
 The tables below are from the sign-off run that CI made on a clean clone of
-the commit that drew the core (``.ci/run``, which runs ``signoff run
-signoff/qvco.toml``), on the extracted core with the other blocks as
-schematics. signoff's tables label these figures "schematic", because the
-converters, enable block and prescaler have no layout yet. The first table
-holds the vco bench at both tuning ends. fall_residual_pct is how far a
-falling ring node still lies above its low level (Vbp) one stage delay after
-its mid-swing crossing, as a share of the swing (row low_level, within
-+/- 10 %).
+commit 01eac67 (``.ci/run``, which runs ``signoff run signoff/qvco.toml``),
+on the extracted core with the other blocks as schematics. signoff's tables
+label these figures "schematic", because the converters, enable block and
+prescaler have no layout. The first table holds the vco bench at both
+tuning ends. fall_residual_pct is how far a falling ring node still lies
+above its low level (Vbp) one stage delay after its mid-swing crossing, as a
+share of the swing (row low_level, within +/- 10 %).
 
 .. list-table::
    :header-rows: 1
@@ -405,34 +567,34 @@ its mid-swing crossing, as a share of the swing (row low_level, within
      - Re-enable, 200 uA (ns)
    * - tt
      - 0.1887 / 1.4298
-     - 9.72 / 1.96
-     - 3.88 / 5.98
+     - 9.74 / 1.98
+     - 3.87 / 5.97
      - -6.15 / -1.23
-     - 1.95
+     - 1.97
    * - ss_cold
      - 0.1457 / 1.1970
-     - 24.32 / 6.65
-     - 6.92 / 10.50
-     - -5.06 / -1.57
-     - 6.62
+     - 24.37 / 6.69
+     - 6.91 / 10.47
+     - -5.06 / -1.60
+     - 6.65
    * - ss_hot
      - 0.2282 / 1.4633
-     - 4.91 / 2.29
-     - 6.45 / 3.51
-     - -7.69 / 4.17
-     - 2.28
+     - 4.93 / 2.32
+     - 6.28 / 3.37
+     - -7.67 / 4.18
+     - 2.31
    * - ff_cold
      - 0.2397 / 1.4433
-     - 20.64 / 1.78
-     - 10.83 / 3.07
+     - 20.64 / 1.79
+     - 10.86 / 3.12
      - 8.64 / 0.12
-     - 1.78
+     - 1.79
    * - ff_hot
      - 0.2976 / 1.8697
-     - 7.23 / 1.50
-     - 2.89 / 1.71
-     - -3.10 / 5.05
-     - 1.49
+     - 7.23 / 1.51
+     - 2.90 / 1.69
+     - -3.06 / 5.04
+     - 1.50
 
 Every divide ratio read 16.00. The second table holds the 1 GHz and
 800 MHz benches with no mismatch, and the replica loop.
@@ -449,51 +611,109 @@ Every divide ratio read 16.00. The second table holds the 1 GHz and
      - Phase margin, 20 / 200 uA (deg)
    * - tt
      - 131.7
-     - 50.73 to 50.80
-     - 0.70
-     - 6.13
+     - 50.67 to 50.74
+     - 0.69
+     - 6.18
      - 0.03 (down), 0.01 (up)
      - 85.5 / 85.3
    * - ss_cold
      - 159.7
-     - 49.30 to 49.42
-     - 0.73
-     - 5.07
+     - 49.21 to 49.33
+     - 0.71
+     - 5.11
      - 0.77
      - 87.9 / 85.2
    * - ss_hot
      - 120.8
-     - 49.47 to 49.54
+     - 49.41 to 49.48
      - 0.61
-     - 4.87
-     - 0.08
-     - 83.9 / 87.5
+     - 4.91
+     - 0.09
+     - 83.9 / 87.2
    * - ff_cold
      - 121.3
-     - 49.98 to 50.03
-     - 0.55
-     - 6.91
-     - 0.87
+     - 49.94 to 49.99
+     - 0.53
+     - 6.98
+     - 0.86
      - 88.6 / 87.0
    * - ff_hot
      - 90.8
-     - 48.99 to 49.02
-     - 0.41
-     - 7.30
+     - 48.94 to 48.97
+     - 0.39
+     - 7.37
      - 0.57
      - 86.1 / 86.0
 
-Ten fixed-seed mismatch samples at 1 GHz, tt, read 5.37, 4.45, 6.06, 3.50,
-6.12, 2.18, 2.29, 4.17, 2.46 and 3.86 deg of worst adjacent-phase error, so
-three of ten miss the 5 deg limit (entry 1.13). The disabled bench read
-every phase below 0.1 mV, no ckdiv edge and 30.1 (ff_hot, 20 uA) to
-462.0 uA (ff_cold, 200 uA) below six tuning currents plus 20 uA. Bias
-settling after the supply ramp took at most 0.022 us, and the balanced-point
-gain (bias_op, on the core's cell schematics) was 2.99 at ff_hot to 7.92 at
-ss_cold. The phase-noise estimate at tt reads -89.06 dBc/Hz at 1 MHz.
+Ten fixed-seed mismatch samples at 1 GHz, tt, read 2.55, 3.13, 1.39, 9.13,
+4.84, 3.48, 3.13, 2.09, 3.30 and 1.69 deg of worst adjacent-phase error, so
+one of ten misses the 5 deg limit (entry 1.13). The enable block's new
+devices change the order of the mismatch draws, so these are not the same
+samples as in the run before the restart path. The disabled bench read
+every phase below 0.1 mV, no ckdiv edge and 29.6 (ff_hot, 20 uA) to
+462.0 uA (ff_cold, 200 uA) below six tuning currents plus 20 uA. The
+restart path adds about 0.5 uA of leakage there. Bias settling after the
+supply ramp took at most 0.022 us, and the balanced-point gain (bias_op, on
+the core's cell schematics) was 2.99 at ff_hot to 7.92 at ss_cold. The
+phase-noise estimate at tt reads -89.06 dBc/Hz at 1 MHz.
+
+The restart benches of the same run give the time to steady quadrature with
+a settled common mode from each event, with en high throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply ramp, 20 uA (ns)
+     - Step 200 to 20 uA (ns)
+     - Step 20 to 200 uA (ns)
+     - Tuning current returns, 20 uA (ns)
+   * - tt
+     - 8.83
+     - 17.08
+     - 5.31
+     - 20.58
+   * - ss_cold
+     - 9.50
+     - 41.15
+     - 8.73
+     - 34.33
+   * - ss_hot
+     - 8.53
+     - 17.14
+     - 5.71
+     - 24.35
+   * - ff_cold
+     - 17.73
+     - 24.22
+     - 4.66
+     - 32.00
+   * - ff_hot
+     - 9.50
+     - 14.53
+     - 5.30
+     - 21.68
+
+Every divide ratio after those events read 16.00, and no restart pulse came
+in the vco or reenable runs. The ring never stopped after the down step at
+any corner, so the restart path fired only while the tuning current was
+absent. A scratch run at tt with en high from the operating point (the
+balanced state, no kick) started by itself in 3.1 ns with no restart, so no
+whole-VCO run here shows the restart kick starting a stopped ring. Its kick
+and pulse were shown on the enable block alone (entry 1.26).
+
+model_fit of the same run read the model within 2.23 % (tt), 3.90 %
+(ss_cold, 200 uA), 1.85 % (ss_hot), 2.90 % (ff_cold) and 2.76 % (ff_hot) of
+the extracted core at 20, 110 and 200 uA, and the fresh typical fit equal
+to the committed set. model_blocks read a tail current per tuning current of
+1.853 (ff_cold) to 1.932 (ss_cold) and a swing at 150 uA of 0.754 (ff_hot)
+to 1.145 V (ss_cold). The counter's bench read no failure in 173 checks and
+a worst count error of 0.81, the reset test no unknown output, and the
+stock flow 1.379 ns of setup slack (slow), 0.147 ns of hold slack (fast) and
+no violation.
 
 The bias_op bench of the same run gives the saturation margin
-(|Vds| - |Vdsat|) of each OTA and tail device and the delay cell's gain at
+(magnitude of Vds less that of Vdsat) of each OTA and tail device and the delay cell's gain at
 its balanced point, at 20 uA, on the core's cell schematics.
 
 .. list-table::
@@ -709,13 +929,14 @@ current per tuning current was left as it is.
 
 ``make crossings`` ran each block's shortest bench once at four corners
 outside the specification's five (``benches/crossings.toml``, run folder
-``build/crossings``, made before the disabled bench was added to it): ss at -40 C and 1.62 V with typical passives, ff at
-110 C and the low supply of 1.62 V, ss at -40 C and 1.62 V with resistors
-and capacitors low, and ff at 110 C and 1.98 V with resistors and
-capacitors high. It simulated the extracted core with the other blocks as
-schematics. Every row held at the specification's limits, so no case was
-added to ``signoff/qvco.toml``. Duty is the range over the four phases at
-1 GHz, with no mismatch.
+``build/crossings``, on commit 01eac67 with the restart path): ss at -40 C
+and 1.62 V with typical passives, ff at 110 C and the low supply of 1.62 V,
+ss at -40 C and 1.62 V with resistors and capacitors low, and ff at 110 C
+and 1.98 V with resistors and capacitors high. It simulated the extracted
+core with the other blocks as schematics. Every row held at the
+specification's limits, and the vco bench read no restart pulse at any of
+them, so no case was added to ``signoff/qvco.toml``. Duty is the range over
+the four phases at 1 GHz, with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -729,42 +950,41 @@ added to ``signoff/qvco.toml``. Duty is the range over the four phases at
      - Prescaler ratio
    * - ss, -40 C, 1.62 V, typical RC
      - 0.153 / 1.201
-     - 23.86 / 6.64
-     - 49.26 to 49.38
+     - 23.90 / 6.68
+     - 49.17 to 49.29
      - 87.4 / 84.1
      - 0.018 / 0.011
      - 16
    * - ff, 110 C, 1.62 V
      - 0.282 / 1.813
-     - 4.62 / 1.80
-     - 52.68 to 52.73
+     - 4.63 / 1.82
+     - 52.62 to 52.67
      - 87.3 / 89.8
      - 0.021 / 0.011
      - 16
    * - ss, -40 C, 1.62 V, RC low
      - 0.161 / 1.204
-     - 23.41 / 6.62
-     - 49.21 to 49.34
+     - 23.44 / 6.66
+     - 49.13 to 49.25
      - 86.6 / 82.8
      - 0.018 / 0.011
      - 16
    * - ff, 110 C, 1.98 V, RC high
      - 0.283 / 1.832
-     - 7.32 / 1.52
-     - 49.75 to 49.79
+     - 7.33 / 1.52
+     - 49.70 to 49.74
      - 87.7 / 87.9
      - 0.022 / 0.011
      - 16
 
 Every divide ratio of the vco bench read 16. The common-mode band of the
-start-up measure reached 14.64 mV at ff, 110 C, 1.62 V, 20 uA, against the
-15 mV that it allows. The disabled bench ran at the same four corners in a
-second run of the same configuration (``build/crossings_disabled``): every
-phase below 0.1 mV, no ckdiv edge, and 30.1 to 356.8 uA left below six
-tuning currents plus 20 uA. At 110 C its converter_ua reads -3.7 to
--7.7 uA, because the PMOS drain probes then carry the drain junctions'
-leakage from the n-well, so that figure is only a guide and the current
-bound is read at the supply.
+start-up measure reached 14.60 mV at ff, 110 C, 1.62 V, 20 uA, against the
+15 mV that it allows, as it did (14.64 mV) in the run before the restart
+path. The disabled bench read every phase below 0.1 mV, no ckdiv edge, and
+29.6 to 356.8 uA left below six tuning currents plus 20 uA. At 110 C its
+converter_ua reads -3.7 to -7.7 uA, because the PMOS drain probes then
+carry the drain junctions' leakage from the n-well, so that figure is only
+a guide and the current bound is read at the supply.
 
 8 Mismatch, 200 samples
 =======================
@@ -773,7 +993,10 @@ bound is read at the supply.
 at tt (``signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples 200
 -j 8``, extracted core, converters schematic), then ``python3 -m
 measure.mismatch build/mismatch/spec/vco_1ghz``. Each sample searches its own
-tuning current for 1 GHz.
+tuning current for 1 GHz. The table gives the run on commit 01eac67, with
+the restart path, and beside it the run before the restart path (commit
+77c6ff8). The enable block's new devices change the order of the draws, so
+the two runs are different samples of the same distribution.
 
 .. list-table::
    :header-rows: 1
@@ -783,41 +1006,48 @@ tuning current for 1 GHz.
      - Standard deviation
      - Worst
      - Within the limit
+     - Before the restart path
    * - Quadrature error, worst adjacent spacing (deg)
-     - 4.19
-     - 1.73
-     - 10.29
-     - 143 of 200 at most 5 deg
+     - 4.06
+     - 1.78
+     - 9.28
+     - 140 of 200 at most 5 deg
+     - mean 4.19, sigma 1.73, worst 10.29, 143 of 200
    * - Duty, each phase (%)
-     - 50.80
-     - 0.91
-     - 53.86
+     - 50.74
+     - 0.86
+     - 53.43
      - 200 of 200 within 45 to 55 %
+     - mean 50.80, sigma 0.91, worst 53.86, 200 of 200
    * - Spacing ck0 to ck90 (deg)
-     - 89.30
-     - 3.12
+     - 89.40
+     - 2.87
      -
      -
+     - sigma 3.12
    * - Spacing ck90 to ck180 (deg)
-     - 90.17
+     - 90.58
+     - 2.92
+     -
+     -
+     - sigma 2.80
+   * - Spacing ck180 to ck270 (deg)
+     - 89.16
+     - 2.71
+     -
+     -
+     - sigma 2.77
+   * - Spacing ck270 to ck0 (deg)
+     - 90.87
      - 2.80
      -
      -
-   * - Spacing ck180 to ck270 (deg)
-     - 89.51
-     - 2.77
-     -
-     -
-   * - Spacing ck270 to ck0 (deg)
-     - 91.02
-     - 2.89
-     -
-     -
+     - sigma 2.89
 
-Each adjacent spacing has 2.8 to 3.1 deg of standard deviation against the
-budget of 1.2 deg, so the quadrature row is far from met (entry 1.13). The
-first reading of this run failed five samples, because the measure named the
-converged run's folder by rounding the logged tuning current (to 0.001 uA) a
-second time. It now takes the nearest folder within 0.01 uA, and a test
-holds that case. The figures above are that measure's second reading of the
-same run.
+Each adjacent spacing has 2.7 to 2.9 deg of standard deviation against the
+budget of 1.2 deg, so the quadrature row is far from met (entry 1.13), and
+the phase sense inverters of the restart path moved none of these figures
+beyond the spread between the two runs. The first reading of the earlier
+run failed five samples, because the measure named the converged run's
+folder by rounding the logged tuning current (to 0.001 uA) a second time.
+It now takes the nearest folder within 0.01 uA, and a test holds that case.

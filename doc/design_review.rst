@@ -7,7 +7,7 @@ specification and the plan. Each case below was worked by hand at the worst
 corner and is kept with its severity, the fix taken and the test or run that
 covers it. Cases C1 and C2 came from a second reading of the plan and the
 specification. Cases D1 to D5 came from a review of the first cut's
-netlists, benches and sign-off waveforms, and E1 to E4 from a reading of the
+netlists, benches and sign-off waveforms, and E1 to E6 from a reading of the
 specification, the plan and the work that followed the first cut. Each was
 shown there with a run or a recomputed number.
 
@@ -63,21 +63,35 @@ repository and runs in CI, unless the table says that it is not built yet.
      - A counter clocked only by ckdiv aliases the 10 MHz reference at
        minimum tuning.
      - Serious
-     - Two clock domains as planned. The counter is not built yet.
-     - counter_tb (rows counter_bench, counter_count) and counter_reset, not
-       built yet and listed in ``signoff/pending``.
+     - Two clock domains as planned. ref_clk runs the sequence and the
+       stored counts, and only the window synchroniser and the 12-bit count
+       run on ckdiv. The count is cleared from the reference side, and done
+       waits five periods after the window closes. The flow times the clocks
+       as asynchronous.
+     - counter_tb (rows counter_bench and counter_count): a dead ring, rings
+       at 0.1, 1.0 and 2.56 GHz and minimum then maximum at the typical set.
+       counter_reset (row counter_reset). counter_flow (rows counter_setup,
+       counter_hold, counter_route).
    * - R6
      - pass accepts a count of zero and an unmeasured minimum.
      - Serious
-     - A valid bit per stored count, tune_max sampled at start. Not built
-       yet.
-     - counter_tb sequences and counter_reset, not built yet and listed.
+     - A valid bit per stored count, cleared by reset, tune_max sampled at
+       start. pass needs both bits, a nonzero count at minimum tuning no
+       greater than thr_min and a count at maximum tuning of at least
+       thr_max.
+     - counter_tb cases maximum only, minimum only, dead ring, minimum then
+       maximum, maximum then minimum and start during a measurement, and
+       counter_reset.
    * - R7
      - A ring stopped while en is high is never restarted.
      - Serious
-     - A missing-edge detector that re-fires the kick. Not built yet.
-     - Start-up runs with en high through a supply ramp and itune steps, not
-       built yet and listed (key ``restart_detector``).
+     - A missing-edge detector in the enable block re-fires the kick after
+       35 to 93 ns without a ck0 edge and raises restarted. Vbp and Vbn keep
+       their decoupling, because after the 200 to 20 uA step Vbn settles
+       within about 3 ns of Vbp and the ring never stopped at any corner.
+     - Own rows restart_ramp, restart_step and restart_absent with their
+       divide-ratio rows (bench ``benches/restart.sp``) at every corner, and
+       restarts_vco and restarts_reenable (no restart in a normal run).
    * - C1
      - Re-fired kicks on a die that only rings in damped bursts give about
        32 counts at minimum tuning, which is nonzero and below thr_min, so a
@@ -85,10 +99,8 @@ repository and runs in CI, unless the table says that it is not built yet.
      - Serious
      - A floor of about 200 counts at minimum tuning was proposed here. E4
        shows that no floor separates such a burst from the slowest good
-       ring, so E4's fix replaces it. Counter and detector are not built
-       yet.
-     - Listed in ``signoff/pending`` under ``counter``. counter_tb is to
-       include re-kicked bursts (E4).
+       ring, so E4's fix replaces it.
+     - counter_tb cases burst_1, burst_10 and burst_20 (E4).
    * - C2
      - ``startup_ns`` sees only the differential CMOS outputs, so a ringing
        or odd/even-shifted ring common mode would pass.
@@ -101,7 +113,6 @@ repository and runs in CI, unless the table says that it is not built yet.
      - ``tests/test_measure.py`` (ringing common mode, shifted odd/even
        common mode, settling common mode). The vco bench prints
        ``cm_band_mv`` and ``cm_spread_mv`` at every corner.
-
    * - D1
      - With en low the phases were not held low and the IP drew 1.07 to
        2.72 mA at 20 uA, more than running. Each converter's hold device
@@ -118,6 +129,7 @@ repository and runs in CI, unless the table says that it is not built yet.
        bench disabled (a 1.5 us transient from power-up with en low, which
        prints the converter and bias currents apart), at both tuning ends
        and every corner. Own row reenable at every corner.
+   * - D2
      - The divide-ratio window opened at a ckdiv edge 1.2 ns after time
        zero, with en still low, as the prescaler settled from its operating
        point. 104 ck0 rises over 7 ckdiv periods read 14.86 on a sound ring,
@@ -154,6 +166,7 @@ repository and runs in CI, unless the table says that it is not built yet.
        8/0.25 um, and MIM capacitors join the antiphase tails of cells 0
        and 2 and of cells 1 and 3.
      - Row supply (bench supply_step) at every corner on the extracted core.
+   * - D5
      - ``make vco`` at 200 uA printed a missed freq_20u row and make
        reported an ignored error, and the duty lines carried no phase name.
      - Minor
@@ -188,20 +201,40 @@ repository and runs in CI, unless the table says that it is not built yet.
        the minimum-then-maximum sequence, so no die passes.
      - Serious
      - A start clears only the valid bit of the count that tune_max selects.
-       The counter is not built yet.
-     - counter_tb in both orders, not built yet and listed in
-       ``signoff/pending``.
+     - counter_tb cases minimum then maximum, maximum then minimum and a
+       second minimum.
    * - E4
      - No count floor separates a ring that rings in bursts after each
        re-fired kick (205 counts for 10 cycles a kick at ff_hot, 20 uA) from
        the slowest good ring (262 counts at ss_cold). C1's floor cannot
        work.
      - Serious
-     - The restart path raises restarted each time it fires, and a window
-       in which it fired leaves its count invalid. C1's floor is dropped.
-       Counter and restart path are not built yet.
-     - counter_tb with bursts of 1, 10 and 20 cycles a kick, and a row that
-       restarted never fires in the vco bench, not built yet and listed.
+     - The restart path raises restarted each time it fires. The counter
+       catches the pulse in a flag clocked by restarted, and a window in
+       which it fired leaves its count invalid. C1's floor is dropped.
+     - counter_tb cases burst_1, burst_10 and burst_20 (the model rings 1,
+       10 and 20 cycles after each kick), rows restarts_vco and
+       restarts_reenable, and the planted logic fault
+       restart_flag_polarity, which counter_tb catches.
+   * - E5
+     - The counter's bench runs with no corner and cannot read the results
+       of another bench, so it has no fitted parameter set.
+     - Serious
+     - ``make model-params`` writes the typical set from the model's block
+       benches to ``model/qvco_model_tt.svh``, committed with its generator
+       named in its first line. model_fit at tt fits afresh and prints the
+       largest difference.
+     - Own row model_params (at most 1 %, tt) in the sign-off run.
+   * - E6
+     - A planted replica tail unlike the ring's moves a transistor figure
+       but no figure of the model, because the loop forces the replica back
+       to its swing and current.
+     - Serious
+     - The model's circuit fault is the tuning diode drawn at half width in
+       its schematic and in the layout script, which moves the fitted tail
+       current per tuning current.
+     - Fault half_width_diode (own row model_tail_gain, 1.7 to 2.3, on the
+       bias bench model_blocks at every corner).
 
 2 Runs for R1 to R4
 ===================

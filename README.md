@@ -17,9 +17,13 @@ construction and only the differential mode oscillates.
 The ring and the replica bias are drawn as one core (`layout/qvco_core.py`),
 and every row of the sign-off run simulates its extracted netlist. The
 converters, the enable block and the prescaler are simulated as schematics
-with estimated wire loads. The frequency counter of the test mode, the
-real-number model and the restart path of a stopped ring are not built yet
-(Section 4).
+with estimated wire loads. A restart path in the enable block re-fires the
+start-up kick when ck0 stops for about 50 ns while en is high. The test
+mode's frequency counter (`rtl/qvco_counter.sv`, sky130_fd_sc_hd, through the
+kit's stock OpenROAD flow) counts ckdiv over 256 periods of the tester's
+10 MHz reference, and its self-checking bench runs around a real-number
+model (`model/qvco_model.sv`) whose parameters are fitted from block benches
+at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -28,14 +32,22 @@ real-number model and the restart path of a stopped ring are not built yet
                              |                              |           |
                         replica half-cell --> OTA --> Vbn   |           |
                                                        |    |           |
- en ----> enable, kick --- switched tail line ---------+    |           |
-   |          |                                        v    v           |
-   |          +--- kick --> ring: cell 0 -> cell 1 -> cell 2 -> cell 3 -x-> cell 0
-   |                                |                   |
-   +----------------------> converter 0/180      converter 90/270
-                                    |
-                                   ck0 --> TSPC /4 --> TSPC /4 --> ckdiv
-                                           (rail off while en is low)
+ en --> enable, kick, restart path --- tail line ------+    |           |
+         ^        |        |                           v    v           |
+         |        |        +-- kick --> ring: cell 0 -> cell 1 -> cell 2 -> cell 3 -x-> cell 0
+         |        |                               |                 |
+         |        |                        converter 0/180   converter 90/270
+         |        |                               |
+         +--------|----------- ck0 ---------------+--> TSPC /4 --> TSPC /4 --> ckdiv
+                  |                                    (rail off while en is low)   |
+                  +--> restarted ---------------------------------------------+     |
+                                                                              v     v
+ ref_clk, start, tune_max, thr_min, thr_max ---------------------------> qvco_counter
+                                                                   --> count, done, pass
+
+ model/qvco_model.sv stands in for the VCO in the counter's bench: f(itune),
+ the four phases, ckdiv, the enable latency and the restart path, fitted per
+ corner from the block benches.
 ```
 
 The drawn core holds the tuning diode, the replica and OTA, the four ring
@@ -48,43 +60,62 @@ supply rail is switched off.
 ## 2 Results
 
 The table below holds every row of the specification and the project's own
-rows as judged by the sign-off run that CI made on a clean clone of the
-commit that drew the core (`.ci/run`, which runs `signoff run
-signoff/qvco.toml`). Every figure comes from the extracted core, with the
-converters, enable block and prescaler simulated as schematics with
-estimated wire loads. signoff's own table therefore labels them "met on the
-schematic". bias_op runs on the core's cell schematics, because it reads
-device probes. Worst is the worst value over the five corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot) and both tuning ends where the row has them.
+rows as judged by the sign-off run that CI made on a clean clone of commit
+01eac67 (`.ci/run`, which runs `signoff run signoff/qvco.toml`), whose
+circuits, benches and configurations are those of this tree. The transistor
+figures come from the extracted core, with the converters, enable block and
+prescaler simulated as schematics with estimated wire loads, so signoff's
+own table labels them "met on the schematic". bias_op and the model's
+switched delay cells run on cell schematics. The model's figures come from
+the model in Icarus against the extracted core, and the counter's from
+logic simulation and the routed netlist. Worst is the worst value over the
+five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and both tuning ends
+where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function: divide ratio of the whole circuit | 15.99 to 16.01 | 16.00 | every run | met |
 | freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.197 GHz | ss_cold | met |
 | freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.298 GHz | ff_hot | met |
-| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 24.3 ns | ss_cold, 20 uA | met |
-| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 6.12 deg | tt, sample 5 | missed, 3 of 10 |
-| duty: each phase at 1 GHz | 45 to 55 % | 48.99 % | ff_hot | met |
-| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 0.87 % | ff_cold | met |
-| power at 1 GHz | at most 10 mW | 6.13 mW | tt | met |
+| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 24.4 ns | ss_cold, 20 uA | met |
+| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 9.13 deg | tt, sample 4 | missed, 1 of 10 |
+| duty: each phase at 1 GHz | 45 to 55 % | 48.94 % | ff_hot | met |
+| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 0.86 % | ff_cold | met |
+| power at 1 GHz | at most 10 mW | 6.18 mW | tt | met |
 | loop_stability: replica loop phase margin | at least 45 deg | 83.9 deg | ss_hot, 20 uA | met |
 | bias_startup: bias settling after a supply ramp | at most 2 us | 0.022 us | ss_hot, 20 uA | met |
-| model, counter_bench, counter_count, counter_reset, counter_setup, counter_hold, counter_route | as specified | none | none | not built |
+| model: model against extracted core at 20, 110, 200 uA | at most 5 % | 3.90 % | ss_cold, 200 uA | met |
+| counter_bench: counter bench failures | 0 | 0 of 173 checks | logic | met |
+| counter_count: count against the model | at most 1 | 0.81 | minimum tuning, typical set | met |
+| counter_reset: unknown outputs after reset | 0 | 0 | logic | met |
+| counter_setup: setup slack, slow and fast, 5 % derate | at least 0 ns | 1.379 ns | slow | met |
+| counter_hold: hold slack, slow and fast, 5 % derate | at least 0 ns | 0.147 ns | fast | met |
+| counter_route: routing and design-rule violations | 0 | 0 | routed | met |
 | phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.06 dBc/Hz | tt | met |
 | balanced_gain (own): cell gain at balance, 20 uA, cell schematics | at least 2 | 2.99 | ff_hot | met |
 | low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | 8.64 % | ff_cold, 20 uA | met |
-| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 6.62 ns | ss_cold | met |
+| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 6.65 ns | ss_cold | met |
+| restarts_vco, restarts_reenable (own): restart pulses in a normal run | 0 | 0 | every run | met |
+| restart_ramp (own): steady quadrature after a 100 ns supply ramp, en high, 20 uA | at most 150 ns | 17.7 ns | ff_cold | met |
+| restart_step (own): steady quadrature after 200 to 20 and 20 to 200 uA steps, en high | at most 150 ns | 41.2 ns | ss_cold, down step | met |
+| restart_absent (own): steady quadrature after the tuning current returns from 200 ns absent | at most 150 ns | 34.3 ns | ss_cold | met |
+| restart_ramp_function, restart_step_function, restart_absent_function (own) | 15.99 to 16.01 | 16.00 | every corner | met |
 | disabled_phase (own): each phase with en low | at most 50 mV | 0.09 mV | ff_hot | met |
-| disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 30.1 uA | ff_hot, 20 uA | met |
+| disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 29.6 uA | ff_hot, 20 uA | met |
 | disabled_ckdiv (own): ckdiv edges with en low | 0 | 0 | every run | met |
 | prescaler_range (own): prescaler alone at 0.1, 1 and 2.5 GHz | 15.99 to 16.01 | 16.00 | every corner | met |
 | prescaler_dummy (own): dummy input load against the prescaler's | at most 5 % | 2.2 % | ff_hot | met |
+| model_params (own): fresh typical fit against the committed set | at most 1 % | 0 % | tt | met |
+| model_tail_gain (own): fitted tail current per tuning current | 1.7 to 2.3 | 1.853 | ff_cold | met |
+| model_swing (own): fitted swing at 150 uA | 0.6 to 1.3 V | 0.754 V | ff_hot | met |
 
-The low_level row was added after that run, and its figures are the vco
-bench's fall_residual_pct of the same run. Frequency runs from 0.146 to
-0.298 GHz at 20 uA and from 1.197 to 1.870 GHz at 200 uA over the corners.
-The last line of the sign-off run of the VCO is `SIGNOFF OPEN`, because
-every row that fails stands in `signoff/pending`.
+The four planted faults are caught in the same run. straight_link (the
+ring's crossed link drawn straight) fails function_tt, half_width_diode (the
+tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
+(the counter's restart flag held clear) fails counter_bench, and the layout
+fault tail_source_open (below) fails LVS. The last line of the sign-off run of
+the VCO is `SIGNOFF OPEN`, because the one row that fails stands in
+`signoff/pending`. The whole of `.ci/run` took 16 minutes on 8 cores.
 
 The drawn core has its own sign-off, `signoff/core.toml`, whose last line in
 the same CI run is `SIGNOFF PASS`.
@@ -103,9 +134,9 @@ models and judges every figure against the specification's limits. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
-Two commands set up what the project needs (Debian's make and patch, numpy
-and pytest) on first use and run the main job, the whole VCO at typical
-(frequency, phases and ckdiv), and the tests:
+Two commands set up what the project needs (Debian's make and patch, numpy,
+pytest and matplotlib) on first use and run the main job, the whole VCO at
+typical (frequency, phases and ckdiv), and the tests:
 
 ```
 make vco
@@ -116,21 +147,30 @@ make test
 `make build` draws the core into `build/gds/qvco_core.gds` with the machine's
 `$PYTHON_EXE` (which has the klayout module). `make signoff` runs the whole
 sign-off of the drawn core (`signoff/core.toml`) and of the VCO
-(`signoff/qvco.toml`), as CI does through `.ci/run`. `make mismatch` (200
-fixed-seed samples at 1 GHz) and `make crossings` (the crossed corners) are
-records kept in the design notes, not CI steps.
+(`signoff/qvco.toml`), as CI does through `.ci/run`. The machine's Icarus
+Verilog, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`) serve the
+counter. `make counter` runs the counter's bench and reset test, `make flow`
+its stock flow, and `make model-params` rewrites the model's typical set
+(`model/qvco_model_tt.svh`) from the block benches. `make plots
+RUN=build/signoff/qvco/spec` draws the datasheet's curves from a sign-off
+run. `make mismatch` (200 fixed-seed samples at 1 GHz) and `make crossings`
+(the crossed corners) are records kept in the design notes, not CI steps.
 
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, hand-written |
+| `rtl/` | The test-mode counter, SystemVerilog |
+| `model/` | The real-number model and its generated typical set |
+| `flow/` | The counter's stock-flow script, settings and constraints |
 | `layout/` | The klayout.db script that draws the core, and its picture |
 | `benches/` | ngspice decks and the command benches that search a tuning current |
 | `measure/` | Waveform measures, the deck builder and the tuning search |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Known-answer tests of the measures, planted faults and test inputs |
-| `doc/` | Datasheet, design review record and design notes |
+| `tests/` | Known-answer tests of the measures, the counter's testbenches, planted faults and test inputs |
+| `doc/` | Datasheet, design review record, design notes, the curve script and plots |
 
 ## 4 Open items
 
-Every row, cell and fault that is not met or not built yet is listed in
-`signoff/pending` with its reason and best figure. CI prints that file.
+Every row that is not met is listed in `signoff/pending` with its reason,
+its recorded attempts and its best figure. CI prints that file. The one row
+open is quadrature.
