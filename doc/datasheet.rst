@@ -138,8 +138,9 @@ current, raises start with tune_max set to select the count, waits for done
 and reads count and pass.
 
 The counter has three clock domains. ref_clk runs the sequence, the stored
-counts and the result. ckdiv (div_clk) runs at 9 to 190 MHz over corners and
-tuning, too slow at minimum tuning to sample the reference, so it runs only a
+counts and the result. ckdiv (div_clk) runs at 9.1 to 117 MHz between the
+tuning ends over the corners (Section 7), too slow at minimum tuning to
+sample the reference, so it runs only a
 two-flop synchroniser of the window and the 12-bit count. restarted clocks a
 sticky flag. Each domain is reset asynchronously by rst_n and released
 through its own two-flop synchroniser, except the flag, whose D input is
@@ -209,7 +210,7 @@ The counter's ports are listed below.
    * - restarted
      - input
      - 1
-     - pulse of 2 to 6 ns
+     - pulse of 1.8 to 4.8 ns
      - The VCO's restart path re-fired the kick
    * - count
      - output
