@@ -14,7 +14,6 @@ run until its period is steady.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -156,25 +155,9 @@ def ring_deck(corner: bench.Corner, itune: float, tstop: float) -> str:
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(corner: bench.Corner, name: str, deck: str) -> str:
-    """Run one deck in its own folder and return its log."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(bench.SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
-        raise bench.BenchError(f"ngspice failed in {folder}")
-    return text
-
-
 def run_bias(corner: bench.Corner, itune: float, wiring) -> dict:
     name = f"bias_{itune * 1e6:.0f}u"
-    text = simulate(corner, name, bias_deck(corner, itune, wiring))
+    text = bench.simulate(corner.folder / name, bias_deck(corner, itune, wiring))
     printed = {key: float(value) for key, value in
                re.findall(rf"^(\w+) = ({NUMBER})\s*$", text, re.MULTILINE)}
     for key in ("swing_v", "tail_a", "node_fp", "node_fn"):
@@ -190,7 +173,7 @@ def run_ring(corner: bench.Corner, itune: float, guess: float) -> tuple[float, f
     length = SETTLE + MEASURED
     for attempt in (1, 2):
         name = f"ring_{itune * 1e6:.0f}u_{attempt}"
-        simulate(corner, name, ring_deck(corner, itune, length * guess))
+        bench.simulate(corner.folder / name, ring_deck(corner, itune, length * guess))
         table = waveform.read_table(corner.folder / name / "waves.txt")
         time = waveform.column(table, "time")
         differential = waveform.column(table, "v(o0p)-v(o0n)")

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 from dataclasses import fields
 from pathlib import Path
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import model, waveform  # noqa: E402
-from measure.mismatch import converged_run  # noqa: E402
+from measure.mismatch import converged_run, printed_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 VDD     = {"tt": 1.80, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
@@ -26,19 +25,6 @@ PHASES  = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 RING    = [f"v(xdut.o{stage}{side})" for stage in range(4) for side in "pn"]
 SIZE    = (6.0, 3.6)
 DPI     = 110
-
-
-def figures(log: Path) -> dict[str, list[float]]:
-    """Every 'name = number' line of a bench's output, in order."""
-    values: dict[str, list[float]] = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                values.setdefault(match.group(1), []).append(float(match.group(2)))
-            except ValueError:
-                continue
-    return values
 
 
 def save(figure, name: str) -> None:
@@ -63,7 +49,7 @@ def plot_tuning(run: Path) -> None:
     figure, axes = plt.subplots(figsize=SIZE)
     currents = np.linspace(15e-6, 210e-6, 120)
     for corner in CORNERS:
-        values = figures(run / "model_fit" / corner / "command.log")
+        values = printed_figures(run / "model_fit" / corner / "command.log")
         parameters = fitted_set(values)
         curve = [parameters.frequency(current) for current in currents]
         line, = axes.plot(1e6 * currents, 1e-9 * np.array(curve), lw=1.2, label=corner)
@@ -87,7 +73,7 @@ def plot_tuning(run: Path) -> None:
 
 def plot_phases(run: Path) -> None:
     folder = run / "vco_1ghz" / "tt"
-    itune_ua = figures(folder / "command.log")["itune_ua"][0]
+    itune_ua = printed_figures(folder / "command.log")["itune_ua"][0]
     table = waveform.read_table(converged_run(folder, itune_ua) / "waves.txt")
     time = waveform.column(table, "time")
     window = time > time[-1] - 3e-9

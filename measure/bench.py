@@ -95,13 +95,11 @@ def deck_text(corner: Corner, itune: float, tstop: float,
                       f".include {corner.netlist}", *supply, *body]) + "\n"
 
 
-def run(corner: Corner, name: str, itune: float, tstop: float,
-        vdd: float | None = None) -> dict:
-    """Simulate one deck in its own folder and return its waveform table."""
-    folder = corner.folder / name
+def simulate(folder: Path, deck: str) -> str:
+    """Run one deck with ngspice in its own folder and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck_text(corner, itune, tstop, vdd))
+    (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT,
@@ -111,6 +109,14 @@ def run(corner: Corner, name: str, itune: float, tstop: float,
     text = (folder / "run.log").read_text(errors="replace")
     if re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
         raise BenchError(f"ngspice reported an error in {folder}")
+    return text
+
+
+def run(corner: Corner, name: str, itune: float, tstop: float,
+        vdd: float | None = None) -> dict:
+    """Simulate one vco deck in its own folder and return its waveform table."""
+    folder = corner.folder / name
+    simulate(folder, deck_text(corner, itune, tstop, vdd))
     try:
         return waveform.read_table(folder / "waves.txt")
     except (WaveformError, OSError) as error:

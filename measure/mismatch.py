@@ -39,6 +39,16 @@ def converged_run(folder: Path, itune_ua: float) -> Path:
     return min(runs, key=runs.get)
 
 
+def printed_figures(log: Path) -> dict[str, list[float]]:
+    """Every 'name = number' line of a command bench's log, in order."""
+    figures: dict[str, list[float]] = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
 def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
     """Figures and mean adjacent-phase spacings of one sample's run.
 
@@ -46,11 +56,7 @@ def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
     duty_pct lines. The spacings are taken from the converged run, the one
     whose folder is named by itune_ua, over its last cycles of ck0.
     """
-    figures = {}
-    for line in (folder / "command.log").read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    figures = printed_figures(folder / "command.log")
     for name, count in (("itune_ua", 1), ("quadrature_error_deg", 1), ("duty_pct", 4)):
         if len(figures.get(name, [])) != count:
             raise WaveformError(f"{folder.name}: {name} printed "
