@@ -142,9 +142,11 @@ counts and the result. ckdiv (div_clk) runs at 9.1 to 117 MHz between the
 tuning ends over the corners (Section 7), too slow at minimum tuning to
 sample the reference, so it runs only a
 two-flop synchroniser of the window and the 12-bit count. restarted clocks a
-sticky flag. Each domain is reset asynchronously by rst_n and released
-through its own two-flop synchroniser, except the flag, whose D input is
-constant.
+sticky flag. Each domain is reset asynchronously by rst_n. The reference
+domain is released through a two-flop synchroniser. The ckdiv domain and the
+flag are released directly, because rst_n always rises while the window is
+closed and their flops hold zero (the flag's D input is constant), so no
+ckdiv edge is spent on a reset release.
 
 A rising edge of start aborts any measurement in progress, samples tune_max
 and clears only the stored count and valid bit that tune_max selects, so a
@@ -290,11 +292,11 @@ The registers are listed below.
      - 1
      - 0
      - Set by restarted, cleared by rst_n and clear
-   * - div_reset_sync, window_sync
+   * - window_sync
      - div_clk
-     - 2 each
+     - 2
      - 0
-     - Reset release, window synchroniser
+     - Window synchroniser
    * - edges
      - div_clk
      - 13

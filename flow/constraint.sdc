@@ -31,8 +31,9 @@ set tester_inputs [get_ports {start tune_max thr_min[*] thr_max[*]}]
 set_input_delay  20.0 -clock ref_clk $tester_inputs
 set_output_delay 20.0 -clock ref_clk [all_outputs]
 
-# rst_n is asserted asynchronously and released through each domain's own
-# synchroniser, so only those synchronisers' first stages see it.
+# rst_n is asserted asynchronously. The reference side releases it through a
+# synchroniser; the div_clk side takes it while window is low and its flops
+# hold zero, so no release there can change a flop.
 set_false_path -from [get_ports rst_n]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

@@ -199,17 +199,14 @@ module qvco_counter (
   // div_clk domain
   // ----------------------------------------------------------------------------
 
-  logic [1:0] div_reset_sync;
-  logic       div_clear_n;
+  logic div_clear_n;
 
-  always_ff @(posedge div_clk or negedge rst_n)
-    if (!rst_n) div_reset_sync <= 2'b00;
-    else        div_reset_sync <= {div_reset_sync[0], 1'b1};
-
-  // clear is released a ref_clk period before the window opens, while both
-  // window_sync and edges hold zero, so its release needs no synchroniser and
-  // a dead div_clk still reads zero.
-  assign div_clear_n = div_reset_sync[1] & ~clear;
+  // rst_n and clear are both released while window is low and window_sync and
+  // edges hold zero, so no flop here can change on the first div_clk edge after
+  // either release and neither needs a synchroniser. A synchronised release of
+  // rst_n spent the first two ckdiv edges of a ring that was stopped through
+  // the reset and started inside the window, and the count read two short.
+  assign div_clear_n = rst_n & ~clear;
 
   // edges stops at 4096, so its top bit is the saturation flag and the
   // increment waits on one bit instead of a 12-bit compare at 5 ns.

@@ -366,6 +366,15 @@ module counter_tb;
     measure("en_high_mid_window", 1'b0, at_min, EN_HIGH, 100);
     expect_pass("en_high_mid_window", FULL_SCALE, 0, 1'b1);
 
+    // reset while the ring is stopped, then the ring starts inside the window:
+    // the div_clk side must not spend the first ckdiv edges on its reset release
+    use_ring(GOOD, ITUNE_MID_TUNING);
+    en[GOOD] = 1'b0;
+    tick();
+    reset_counter();
+    measure("reset_ring_stopped", 1'b0, at_min, EN_HIGH, 100);
+    expect_pass("reset_ring_stopped", FULL_SCALE, 0, 1'b0);
+
     // a ring held off counts zero with no restart, so only the zero rule fails it
     use_ring(GOOD, ITUNE_MIN_TUNING);
     en[GOOD] = 1'b0;
