@@ -44,15 +44,17 @@ $(GDS): layout/qvco_core.py
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# signoff sim judges every row of the bench at this one current, rows meant
-# for the other tuning end too, so its verdict goes to the log and only the
-# run itself and its measures decide the exit status.
+# one tuning current at one corner through benches/main_job.toml, which has
+# no rows, so signoff sim only fails on a run that could not be made; its own
+# message is printed then. Any ngspice number form of ITUNE is taken.
 VCO_OUT := build/vco
 
 vco: $(SETUP) $(GDS)
 	@mkdir -p build
-	@signoff sim $(CONFIG) vco --corner $(CORNER) --at itune=$(ITUNE) --out $(VCO_OUT) > $(VCO_OUT).log 2>&1 || true
-	@$(PYTHON) -m measure.main_job $(VCO_OUT)/spec/vco/$(CORNER)_itune_$(ITUNE) --corner $(CORNER) --itune $(ITUNE)
+	@rm -rf $(VCO_OUT)
+	@signoff sim benches/main_job.toml vco --corner $(CORNER) --at itune=$(ITUNE) -j 1 --out $(VCO_OUT) > $(VCO_OUT).log 2>&1 \
+	  || { grep -E 'SIGNOFF|rror' $(VCO_OUT).log || tail -5 $(VCO_OUT).log; exit 1; }
+	@$(PYTHON) -m measure.main_job $(VCO_OUT)/spec/vco --corner $(CORNER) --itune $(ITUNE)
 
 # 200 fixed-seed samples at 1 GHz, tt: about 35 minutes on 8 cores, so it is
 # a record kept in the design notes and not a CI step.

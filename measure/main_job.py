@@ -20,16 +20,34 @@ def parse_arguments(argv=None) -> argparse.Namespace:
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.main_job",
         description="Print the figures of one vco bench run left by signoff sim.")
-    parser.add_argument("folder", type=Path,
-                        help="the run folder (run.sp, run.log, waves.txt)")
+    parser.add_argument("bench", type=Path,
+                        help="the vco bench's folder, holding one run of the corner")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--itune", required=True, help="as given to signoff sim")
     return parser.parse_args(argv)
 
 
+def run_folder(bench_folder: Path, corner: str) -> Path:
+    """The one run of the corner in the bench's folder.
+
+    signoff names a run after the corner and the tuning current in its own
+    number form (tt_itune_0.00015 for 150u or 1.5e-4), so the folder is found
+    by the corner alone.
+    """
+    runs = sorted(path for path in bench_folder.glob(f"{corner}_*") if path.is_dir())
+    if len(runs) != 1:
+        found = ", ".join(path.name for path in runs) or "none"
+        raise FileNotFoundError(f"{len(runs)} runs of {corner} in {bench_folder} ({found})")
+    return runs[0]
+
+
 def main(argv=None) -> int:
     arguments = parse_arguments(argv)
-    folder = arguments.folder
+    try:
+        folder = run_folder(arguments.bench, arguments.corner)
+    except FileNotFoundError as error:
+        print(f"main_job: {error}", file=sys.stderr)
+        return 1
 
     # simulation
     try:

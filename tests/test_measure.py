@@ -580,8 +580,8 @@ def run_folder(path, log="Note: Simulation executed from .control section\n"):
 
 
 def test_main_job_prints_one_block(tmp_path, capsys):
-    folder = run_folder(tmp_path / "tt_itune_200u")
-    assert main_job.main([str(folder), "--corner", "tt", "--itune", "200u"]) == 0
+    run_folder(tmp_path / "tt_itune_0.0002")
+    assert main_job.main([str(tmp_path), "--corner", "tt", "--itune", "200u"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("qvco at tt, 1.80 V, itune 200u")
     assert [line.split()[1] for line in lines[2:6]] == ["ck0", "ck90", "ck180", "ck270"]
@@ -594,13 +594,23 @@ def test_main_job_prints_one_block(tmp_path, capsys):
 
 
 def test_main_job_fails_on_a_simulation_error(tmp_path, capsys):
-    folder = run_folder(tmp_path / "run", log="Error: no such vector\n")
-    assert main_job.main([str(folder), "--corner", "tt", "--itune", "200u"]) == 1
+    run_folder(tmp_path / "tt_itune_0.0002", log="Error: no such vector\n")
+    assert main_job.main([str(tmp_path), "--corner", "tt", "--itune", "200u"]) == 1
     assert "ngspice reported an error" in capsys.readouterr().err
 
 
-def test_main_job_fails_without_a_run(tmp_path):
+def test_main_job_fails_without_a_run(tmp_path, capsys):
+    run_folder(tmp_path / "ss_cold_itune_2e-05")
+    assert main_job.main([str(tmp_path), "--corner", "tt", "--itune", "20u"]) == 1
+    assert "0 runs of tt" in capsys.readouterr().err
     assert main_job.main([str(tmp_path / "none"), "--corner", "tt", "--itune", "20u"]) == 1
+
+
+def test_main_job_fails_on_two_runs_of_the_corner(tmp_path, capsys):
+    run_folder(tmp_path / "tt_itune_0.0002")
+    run_folder(tmp_path / "tt_itune_2e-05")
+    assert main_job.main([str(tmp_path), "--corner", "tt", "--itune", "200u"]) == 1
+    assert "2 runs of tt" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
