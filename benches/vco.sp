@@ -9,7 +9,11 @@ vco: whole quadrature VCO from enable, frequency, divide ratio and start-up
 .param itune = 200u
 .param toff  = 1
 .param ton   = 2
-.param tstop = {(ton < 1 ? ton : 5n) + (itune > 99u ? 55n : 475n)}
+* The divide ratio needs the start-up and up to three ckdiv periods after it
+* (48 ring cycles). The run holds 52 cycles at 5.5 GHz/mA, below the slowest
+* corner's tuning slope, plus 10 ns of start-up at the top of the range and
+* 15 ns at the bottom, so every current from 20 to 200 uA gives a ratio.
+.param tstop = {(ton < 1 ? ton : 5n) + (itune > 99u ? 10n : 15n) + 52 / (5.5e12 * itune)}
 
 * supplies: the IP alone on vdd, so its current is the IP's power
 Vdd  vdd  0 {vdd}
