@@ -3,10 +3,13 @@ bias_op: bias operating point, saturation margins and balanced-point gain
 * bias_op.sp  Bias operating point and delay-cell gain at balance
 * ==============================================================================
 * The cell under test has its input common mode slaved to its own output
-* common mode by an ideal fixture, so it rests at the balanced point that an
-* enabled ring starts from. The fixture sets the common mode only.
+* common mode by an ideal VCVS, so it rests at the balanced point that an
+* enabled ring starts from. The VCVS is a bench instrument, not part of the
+* IP, and sets the common mode only.
 * The device probes exist only in the schematics, so this bench includes the
-* core's cell schematics itself and never runs on the extracted core.
+* core's cell schematics itself and never runs on the extracted core. Its
+* figures, balanced_gain among them, are schematic figures without the core's
+* wiring (about 7.4 fF a ring node, 30 fF on Vbp and 23 fF on Vbn extracted).
 
 .include cells/qvco_bias.spice
 .include cells/qvco_replica.spice
