@@ -18,6 +18,7 @@ QUADRATURE_MAX = 5.0
 DUTY_RANGE     = (45.0, 55.0)
 PHASES         = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 SPACINGS       = ("ck0 to ck90", "ck90 to ck180", "ck180 to ck270", "ck270 to ck0")
+RING_CELLS     = (("v(xdut.o0p)", "v(xdut.o0n)"), ("v(xdut.o2p)", "v(xdut.o2n)"))
 FIGURE         = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 
 
@@ -49,12 +50,35 @@ def printed_figures(log: Path) -> dict[str, list[float]]:
     return figures
 
 
+def ring_spacings_deg(table: dict, cycles: int = 8) -> np.ndarray:
+    """Mean spacings of the ring's own crossings behind the four phases.
+
+    ck0 and ck180 come from cell 0, ck90 and ck270 from cell 2, so the
+    ring's phases are the rising and falling zero crossings of those cells'
+    differential outputs, taken over the last cycles of cell 0.
+    """
+    time = waveform.column(table, "time")
+    differential = [waveform.column(table, positive) - waveform.column(table, negative)
+                    for positive, negative in RING_CELLS]
+    rises = [waveform.crossings(time, differential[0], 0.0),
+             waveform.crossings(time, differential[1], 0.0),
+             waveform.crossings(time, -differential[0], 0.0),
+             waveform.crossings(time, -differential[1], 0.0)]
+    if len(rises[0]) < cycles + 1:
+        raise WaveformError("ring cell 0 has too few cycles")
+    spacings = waveform.phase_spacings_deg(rises, rises[0][-cycles - 1:-1], rises[0][-cycles:])
+    if np.any(np.isnan(spacings)):
+        raise WaveformError("a ring crossing is missing after a cell 0 rise")
+    return spacings.mean(axis=0)
+
+
 def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
     """Figures and mean adjacent-phase spacings of one sample's run.
 
     The command log must hold itune_ua, quadrature_error_deg and four
     duty_pct lines. The spacings are taken from the converged run, the one
-    whose folder is named by itune_ua, over its last cycles of ck0.
+    whose folder is named by itune_ua, over its last cycles of ck0, and so
+    are the ring's own spacings behind them.
     """
     figures = printed_figures(folder / "command.log")
     for name, count in (("itune_ua", 1), ("quadrature_error_deg", 1), ("duty_pct", 4)):
@@ -73,7 +97,8 @@ def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
         raise WaveformError(f"{folder.name}: a phase has no rise after a ck0 rise")
     return {"quadrature": figures["quadrature_error_deg"][0],
             "duty": figures["duty_pct"],
-            "spacing": spacings.mean(axis=0)}
+            "spacing": spacings.mean(axis=0),
+            "ring": ring_spacings_deg(table, cycles)}
 
 
 def summary(samples: list[dict]) -> list[str]:
@@ -94,6 +119,13 @@ def summary(samples: list[dict]) -> list[str]:
     for name, values in zip(SPACINGS, spacing.T):
         lines.append(f"spacing {name:<16} mean {values.mean():6.2f}  "
                      f"sigma {values.std(ddof=1):5.2f}")
+
+    # split: the ring's own spacings, and what the converters add to them
+    ring = np.array([sample["ring"] for sample in samples])
+    for label, part in (("ring", ring), ("converter", spacing - ring)):
+        for name, values in zip(SPACINGS, part.T):
+            lines.append(f"{label} {name:<{23 - len(label)}} mean {values.mean():6.2f}  "
+                         f"sigma {values.std(ddof=1):5.2f}")
     return lines
 
 

@@ -19,8 +19,9 @@ STEP   = 5e-12
 PERIOD = 1e-9
 
 
-def sample(quadrature, duty, spacing=(90.0, 90.0, 90.0, 90.0)):
-    return {"quadrature": quadrature, "duty": list(duty), "spacing": np.array(spacing)}
+def sample(quadrature, duty, spacing=(90.0, 90.0, 90.0, 90.0), ring=(90.0, 90.0, 90.0, 90.0)):
+    return {"quadrature": quadrature, "duty": list(duty), "spacing": np.array(spacing),
+            "ring": np.array(ring)}
 
 
 def values(lines, label):
@@ -53,7 +54,19 @@ def test_spacing_sigma_of_each_pair():
     assert values(lines, "spacing ck270 to ck0")["sigma"] == 0.0
 
 
-def write_sample(folder, log, offsets=(0.0, 90.0, 180.0, 270.0), run="itune_120.00u"):
+def test_split_of_ring_and_converter():
+    lines = mismatch.summary([sample(1.0, [50] * 4, (88, 90, 92, 90), (89, 90, 91, 90)),
+                              sample(1.0, [50] * 4, (92, 90, 88, 90), (91, 90, 89, 90))])
+    assert values(lines, "ring ck0 to ck90")["sigma"] == pytest.approx(1.41, abs=0.01)
+    converter = values(lines, "converter ck0 to ck90")
+    assert converter["mean"] == 0.0 and converter["sigma"] == pytest.approx(1.41, abs=0.01)
+    assert values(lines, "converter ck90 to ck180")["sigma"] == 0.0
+
+
+def write_sample(folder, log, offsets=(0.0, 90.0, 180.0, 270.0), run="itune_120.00u",
+                 ring=(-30.0, 60.0), columns_written=None):
+    """A sample's log and converged run: four phases at their offsets, and the
+    differential outputs of ring cells 0 and 2 crossing zero at theirs."""
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(log)
     run = folder / run
@@ -63,7 +76,14 @@ def write_sample(folder, log, offsets=(0.0, 90.0, 180.0, 270.0), run="itune_120.
     for offset in offsets:
         phase = 2 * np.pi * (time / PERIOD - offset / 360.0)
         columns.append(VDD / 2 * (1 + np.sin(phase)))
-    header = "time v(ck0) v(ck90) v(ck180) v(ck270)\n"
+    for offset in ring:
+        phase = 2 * np.pi * (time / PERIOD - offset / 360.0)
+        columns += [1.3 + 0.2 * np.sin(phase), 1.3 - 0.2 * np.sin(phase)]
+    header = ("time v(ck0) v(ck90) v(ck180) v(ck270) "
+              "v(xdut.o0p) v(xdut.o0n) v(xdut.o2p) v(xdut.o2n)\n")
+    if columns_written is not None:
+        header = " ".join(header.split()[:columns_written]) + "\n"
+        columns = columns[:columns_written]
     (run / "waves.txt").write_text(header + "\n".join(
         " ".join(f"{value:.7e}" for value in row) for row in np.column_stack(columns)))
 
@@ -73,10 +93,17 @@ LOG = ("itune_ua = 120.000\nfreq_ghz = 1.0\nduty_pct = 50.0\nduty_pct = 50.0\n"
 
 
 def test_read_sample_spacings(tmp_path):
-    write_sample(tmp_path / "tt_sample_1", LOG, (0.0, 80.0, 180.0, 270.0))
+    write_sample(tmp_path / "tt_sample_1", LOG, (0.0, 80.0, 180.0, 270.0), ring=(-30.0, 55.0))
     result = mismatch.read_sample(tmp_path / "tt_sample_1", VDD)
     assert result["quadrature"] == 3.0
     assert result["spacing"] == pytest.approx([80.0, 100.0, 90.0, 90.0], abs=0.01)
+    assert result["ring"] == pytest.approx([85.0, 95.0, 85.0, 95.0], abs=0.01)
+
+
+def test_read_sample_needs_the_ring(tmp_path):
+    write_sample(tmp_path / "tt_sample_1", LOG, columns_written=5)
+    with pytest.raises(WaveformError, match="xdut.o0p"):
+        mismatch.read_sample(tmp_path / "tt_sample_1", VDD)
 
 
 def test_read_sample_rejects_a_missing_figure(tmp_path):
