@@ -105,7 +105,15 @@ start-up from enable and the slowest ring's half period. These time-outs
 and the pulse widths were measured on the enable block alone, in a
 five-corner scratch bench with ck0 stopped that is not kept in the project.
 In the whole VCO the path fired only while the tuning current was absent,
-and never in a normal run (Section 7). While en
+and never in a normal run (Section 7). No transistor run has needed the
+kick to start the ring. The extracted core's small imbalances start it on
+their own: from the balanced operating point with en high it started in
+3.1 ns, with cell 0 or all four cells shorted by a transmission gate and
+released it started before or without the kick, and with the tuning current
+absent a static differential held the ring unbalanced (design notes, entry
+1.30). The kick and the restart path therefore guard a start-up that the
+simulations could not produce, and the rows show only that they never fire
+in a normal run. While en
 is low both timer sources are off and both timers are clamped to vss, so
 the path draws only leakage. Every phase drives an equal pair of sense
 inverters in the enable block, so ck0 carries no extra load.

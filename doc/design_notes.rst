@@ -528,6 +528,59 @@ that time (0.69 deg in the run of Section 3). The drawn core's wiring, the
 tail imbalance included, so adds about 0.4 deg of systematic error, against
 the 5 deg limit and the 2.8 to 3.1 deg of mismatch sigma of Section 8.
 
+1.30 No run needed the start-up kick
+------------------------------------
+
+Seen: no transistor run shows the kick or the restart path starting a
+stopped ring. From the balanced operating point with en high the extracted
+ring started by itself in 3.1 ns (a scratch run of the earlier restart
+work). With cell 0, or all four cells, shorted by a transmission gate and
+released, the ring started before or without the kick, and with the tuning
+current absent vbn held 0.55 V and cell 0 kept a static differential of
+-0.45 V (scratch runs of the review of the drawn core, not kept).
+
+Cause: the extracted core's small imbalances (wiring, the kick device on
+cell 0 only being driven) and the bench's real edges break the symmetry
+that the kick is there to break.
+
+Fix: none is needed in the circuit. The datasheet says plainly that no
+transistor run needed the kick, and the restart rows show only that the
+path never fires in a normal run and that the ring runs after every event.
+
+1.31 Counter two counts short after a reset with the ring stopped
+-----------------------------------------------------------------
+
+Seen: after a reset while ckdiv was stopped, a start, and the ring starting
+inside the window, the stored count was two below the ckdiv edges in the
+window (878 against 880 at 50 MHz in a randomised bench of the review).
+counter_tb's new case reset_ring_stopped (110 uA, en raised 100 periods
+into the window) read a count error of 2.21 before the fix.
+
+Cause: the ckdiv side released rst_n through a two-flop synchroniser, which
+took the first two ckdiv edges after the reset. A ring that was stopped
+through the reset spent them inside the window.
+
+Fix: the ckdiv side takes rst_n directly. rst_n always rises while the
+window is closed and while that side's flops hold zero, so no flop can
+change on the first edge after the release and no synchroniser is needed.
+``make counter`` reads 0 failures in 179 checks and a count error of 0.81,
+and ``make flow`` reads 1.073 ns of setup and 0.133 ns of hold slack.
+
+1.32 vco bench too short at mid tuning
+--------------------------------------
+
+Seen: the vco bench stopped 55 ns after enable above 99 uA. At a mid-range
+current at a slow corner (about 0.76 GHz) that held only two ckdiv periods
+after start-up, and the divide ratio rightly failed ("the run is too short")
+on a sound ring.
+
+Cause: the run length had two fixed values, one for each tuning end.
+
+Fix: the run holds 52 ring cycles at 5.5 GHz/mA (below the slowest corner's
+tuning slope) after 10 to 15 ns for start-up, so every current from 20 to
+200 uA gives a divide ratio. Own row function_mid runs 110 uA at every
+corner.
+
 2 Simulation cost
 =================
 
