@@ -972,7 +972,11 @@ prescaler are schematics in both.
      - 0.2976 / 1.8697
      - -18.4 / -19.4
 
-The core's wiring costs 15 to 21 % of the frequency. The 200 uA row keeps
+The core's wiring costs 15 to 21 % of the frequency, because a schematic
+core carries none of it (7.43 to 7.46 fF per ring node, 30.2 fF on vbp and
+23.2 fF on vbn in the extraction). Every figure in these notes taken from a
+``--schematic`` run, and bias_op's balanced gain, is therefore optimistic
+and is labelled as a schematic figure. The 200 uA row keeps
 20 % of margin at ss_cold on the extracted core (1.197 GHz against 1.0 GHz),
 and the 20 uA row 40 % at ff_hot (0.298 GHz against 0.5 GHz), so the tail
 current per tuning current was left as it is.
