@@ -83,25 +83,30 @@ def transistor_frequencies(corner: bench.Corner) -> dict[float, float]:
 def main() -> int:
     try:
         corner = bench.Corner.from_environment()
-        parameters, points = model_blocks.fit(corner)
+        parameters, points, extra = model_blocks.fit(corner)
         fitted = model_frequencies(parameters, corner.folder / "model")
         measured = transistor_frequencies(corner)
         error = model.error_pct([fitted[itune] for itune in COMPARED],
                                 [measured[itune] for itune in COMPARED])
-        difference = None
-        if os.environ.get("SIGNOFF_CORNER") == "tt":
-            difference = model.param_diff_pct(parameters, model.read_header(COMMITTED))
     except (bench.BenchError, model.ModelError, waveform.WaveformError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1
 
-    model_blocks.print_fit(parameters, points)
+    model_blocks.print_fit(parameters, points, extra)
     for itune in COMPARED:
         print(f"model_ghz_{label(itune)} = {fitted[itune]:.4f}")
         print(f"transistor_ghz_{label(itune)} = {measured[itune]:.4f}")
         print(f"error_pct_{label(itune)} = {100 * (fitted[itune] / measured[itune] - 1):.3f}")
     print(f"error_pct = {error:.3f}")
-    if difference is not None:
+
+    # a committed set that cannot be read leaves model_params unmeasured,
+    # and the comparison above still stands
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        try:
+            difference = model.param_diff_pct(parameters, model.read_header(COMMITTED))
+        except model.ModelError as error:
+            print(f"model_fit: {error}", file=sys.stderr)
+            return 1
         print(f"param_diff_pct = {difference:.3f}")
     return 0
 

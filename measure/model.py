@@ -10,11 +10,13 @@ delay constant K = K_DELAY + K_SLOPE f rises with the ring frequency at the
 fast cold corner, so f solves K_SLOPE f^2 + K_DELAY f = I_tail / (C_NODE Vsw).
 
 The swing, tail current and node capacitance come from the bias operating
-point, and K_DELAY and K_SLOPE from the ring period of the extracted core at
-the same currents. T_START, the enable latency, is the time from the kick to
-90 % of the final swing of that ring at the lowest fit current. The
-parameter set is written to and read from the
-SystemVerilog header that the model includes.
+point. K_DELAY and K_SLOPE come from the stage delay of a driven chain of
+delay cells with the ring's loads, run at its own period T = 8 td, so no
+bench of the fit oscillates. T_START is the time from en rising to the
+ring's tail line settled (start path with the ring held), T_RESTART the
+time from the last ck0 edge to the restarted pulse and T_PULSE that pulse up
+to the kick (enable block alone). The parameter set is written to and read
+from the SystemVerilog header that the model includes.
 """
 
 from __future__ import annotations
@@ -32,11 +34,10 @@ from .waveform import crossings
 STAGES          = 4
 ITUNE_LOW       = 20e-6
 F_REF           = 1e9
-WINDOW          = 2
-STEADY          = 0.005
-START_FRACTION  = 0.9
+SETTLED         = 0.01
 RING_NODE       = re.compile(r"^o[0-3][pn]$")
 TAIL_NODE       = re.compile(r"^xring_(tail[0-3])$")
+TAIL_CAPACITOR  = "sky130_fd_pr__cap_mim_m3_1"
 
 
 class ModelError(Exception):
@@ -58,6 +59,8 @@ class Parameters:
     K_DELAY:   float
     K_SLOPE:   float
     T_START:   float
+    T_RESTART: float
+    T_PULSE:   float
 
     def overdrive(self, itune: float) -> float:
         return math.sqrt(2 * itune / self.BETA)
@@ -130,6 +133,32 @@ def fit_tail(itune: Sequence[float], tail: Sequence[float],
     return float(gain), float(slope / gain)
 
 
+def delay_constant(itune: float, period: float, parameters: Parameters) -> float:
+    """K = T I_tail / (C_NODE Vsw) at one current and ring period."""
+    return period * parameters.tail(itune) / (parameters.C_NODE * parameters.swing(itune))
+
+
+def fixed_period(passes: Sequence[tuple[float, float]]) -> float:
+    """Period T at which the chain's ring period 8 td equals its drive T.
+
+    passes holds two (drive period, measured ring period) pairs, and the
+    measured period is taken as a line through them. Raises ModelError when
+    the line does not cross T = 8 td with a slope below one.
+    """
+    if len(passes) != 2:
+        raise ModelError(f"{len(passes)} chain passes, 2 needed")
+    (drive1, ring1), (drive2, ring2) = passes
+    values = [drive1, ring1, drive2, ring2]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ModelError("chain periods must be positive")
+    if drive1 == drive2:
+        return float(ring2)
+    slope = (ring2 - ring1) / (drive2 - drive1)
+    if not slope < 1:
+        raise ModelError(f"ring period rises faster than the drive (slope {slope:.3g})")
+    return float((ring2 - slope * drive2) / (1 - slope))
+
+
 def fit_delay(itune: Sequence[float], period: Sequence[float],
               parameters: Parameters) -> tuple[float, float]:
     """K_DELAY and K_SLOPE that match the ring periods, least squares.
@@ -144,8 +173,7 @@ def fit_delay(itune: Sequence[float], period: Sequence[float],
         raise ModelError("delay fit needs positive currents and periods")
     if np.unique(seconds).size < 2:
         raise ModelError("delay fit needs two or more distinct periods")
-    constants = [time * parameters.tail(amps) / (parameters.C_NODE * parameters.swing(amps))
-                 for amps, time in zip(current, seconds)]
+    constants = [delay_constant(amps, time, parameters) for amps, time in zip(current, seconds)]
     slope, constant = np.polyfit(1 / seconds, constants, 1)
     if not constant > 0:
         raise ModelError(f"delay constant is not positive ({constant:.3g})")
@@ -153,58 +181,113 @@ def fit_delay(itune: Sequence[float], period: Sequence[float],
 
 
 # ------------------------------------------------------------------------------
-# Ring period
+# Driven chain, start path and restart timer
 # ------------------------------------------------------------------------------
 
-def steady_period(time: np.ndarray, differential: np.ndarray,
-                  window: int = WINDOW, tolerance: float = STEADY) -> float:
-    """Mean period over the last window of rising zero crossings.
+def stage_delay(time: np.ndarray, outputs: Sequence[np.ndarray], start: float) -> float:
+    """Mean delay from each differential output of a chain to the next.
 
-    The ring counts as steady when that window and the one before it agree
-    within tolerance. Raises ModelError when they do not, or when the run holds
-    fewer than two windows.
-    """
-    rises = crossings(np.asarray(time), np.asarray(differential), 0.0)
-    if len(rises) < 2 * window + 1:
-        raise ModelError(f"{max(len(rises) - 1, 0)} whole periods, "
-                         f"{2 * window} needed for a steady period")
-    last = (rises[-1] - rises[-1 - window]) / window
-    before = (rises[-1 - window] - rises[-1 - 2 * window]) / window
-    if not abs(last / before - 1) <= tolerance:
-        raise ModelError(f"period not steady ({before:.4e} s, then {last:.4e} s)")
-    return float(last)
-
-
-def start_time(time: np.ndarray, differential: np.ndarray, kick: float,
-               fraction: float = START_FRACTION) -> float:
-    """Time from the kick to the first half cycle within fraction of the final swing.
-
-    Each half cycle runs between zero crossings of the differential output
-    after the kick, and its swing is its largest magnitude. The final swing is
-    the mean of the last two half cycles. Raises ModelError when the run holds
-    fewer than four half cycles after the kick or none reaches the fraction.
+    Every zero crossing of an output after start is paired with the next
+    crossing of the same direction at the following output. A delay of a
+    quarter period or more means that the following output is inverted or not
+    driven, and raises ModelError, as does an output with no whole period
+    after start.
     """
     time = np.asarray(time, dtype=float)
-    values = np.asarray(differential, dtype=float)
-    if time.size != values.size or time.size < 2:
-        raise ModelError("start time needs a time and a differential column")
-    edges = crossings(time, values, 0.0, "both")
-    edges = edges[edges > kick]
-    if edges.size < 5:
-        raise ModelError(f"{max(edges.size - 1, 0)} half cycles after the kick, 4 needed")
-    peaks, moments = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (time >= start) & (time <= stop)
-        if not np.any(inside):
+    if len(outputs) < 2:
+        raise ModelError("stage delay needs two or more outputs")
+    columns = [np.asarray(values, dtype=float) for values in outputs]
+    if any(values.shape != time.shape for values in columns) or time.size < 2:
+        raise ModelError("stage delay needs columns as long as time")
+    if not (np.all(np.isfinite(time)) and all(np.all(np.isfinite(v)) for v in columns)):
+        raise ModelError("stage delay: a value is not finite")
+
+    delays = []
+    for stage, (first, second) in enumerate(zip(columns[:-1], columns[1:])):
+        rises = crossings(time, first, 0.0, "rise")
+        rises = rises[rises > start]
+        if rises.size < 2:
+            raise ModelError(f"output {stage} has no whole period after {start:.3e} s")
+        period = float(np.mean(np.diff(rises)))
+        for edge in ("rise", "fall"):
+            before = crossings(time, first, 0.0, edge)
+            after = crossings(time, second, 0.0, edge)
+            for moment in before[before > start]:
+                later = after[after > moment]
+                if later.size == 0:
+                    continue
+                delay = float(later[0] - moment)
+                if delay >= period / 4:
+                    raise ModelError(f"output {stage + 1} follows output {stage} by "
+                                     f"{delay:.3e} s of a {period:.3e} s period")
+                delays.append(delay)
+    if not delays:
+        raise ModelError("no stage delay after the start")
+    return float(np.mean(delays))
+
+
+def settle_time(time: np.ndarray, values: np.ndarray, start: float,
+                tolerance: float = SETTLED) -> float:
+    """Time from start until values stay within tolerance of their final value.
+
+    The final value is the mean over the last tenth of the run. Raises
+    ModelError when the signal is still moving by more than half the
+    tolerance in that last tenth, or never leaves the band after start.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 10:
+        raise ModelError("settle time needs a time and a value column")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ModelError("settle time: a value is not finite")
+    if not time[0] <= start < time[-1]:
+        raise ModelError(f"start {start:.3e} s lies outside the run")
+
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    final = float(np.mean(values[tail]))
+    band = tolerance * abs(final)
+    if not band > 0:
+        raise ModelError("settle time needs a nonzero final value")
+    if np.max(np.abs(values[tail] - final)) > band / 2:
+        raise ModelError("not settled by the end of the run")
+    outside = np.flatnonzero((time >= start) & (np.abs(values - final) > band))
+    if outside.size == 0:
+        raise ModelError("already settled at the start")
+    index = outside[-1]
+    return float(time[min(index + 1, time.size - 1)] - start)
+
+
+def restart_times(time: np.ndarray, clock: np.ndarray, flag: np.ndarray,
+                  kick: np.ndarray, level: float) -> list[tuple[float, float]]:
+    """Time-out and kick delay of each restart that follows a stopped clock.
+
+    For every rise of flag that is the first since the clock's last edge,
+    gives the time from that edge to the rise and from the rise to the next
+    rise of kick. Raises ModelError when there is none.
+    """
+    time = np.asarray(time, dtype=float)
+    columns = [np.asarray(values, dtype=float) for values in (clock, flag, kick)]
+    if any(values.shape != time.shape for values in columns) or time.size < 2:
+        raise ModelError("restart times need columns as long as time")
+    clock, flag, kick = columns
+    edges = crossings(time, clock, level, "both")
+    flags = crossings(time, flag, level, "rise")
+    kicks = crossings(time, kick, level, "rise")
+
+    found = []
+    last_used = -math.inf
+    for moment in flags:
+        before = edges[edges < moment]
+        if before.size == 0 or before[-1] <= last_used:
             continue
-        index = np.flatnonzero(inside)[np.argmax(np.abs(values[inside]))]
-        peaks.append(abs(values[index]))
-        moments.append(time[index])
-    final = float(np.mean(peaks[-2:]))
-    for peak, moment in zip(peaks, moments):
-        if peak >= fraction * final:
-            return float(moment - kick)
-    raise ModelError("no half cycle reaches the final swing")
+        last_used = before[-1]
+        after = kicks[kicks > moment]
+        if after.size == 0:
+            raise ModelError(f"no kick after the restart at {moment:.3e} s")
+        found.append((float(moment - before[-1]), float(after[0] - moment)))
+    if not found:
+        raise ModelError("no restart after a clock edge")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -241,6 +324,37 @@ def core_capacitors(netlist: str | Path, cell: str = "qvco_core") -> list[tuple[
     if not found:
         raise ModelError(f"{netlist} holds no subcircuit {cell}")
     return capacitors
+
+
+def tail_capacitors(netlist: str | Path, cell: str = "qvco_core") -> list[tuple[str, str, str]]:
+    """The ring's tail capacitors in one subcircuit, as (tail, tail, sizes)."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise ModelError(f"cannot read {netlist}: {error.strerror}") from None
+
+    found = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x") and TAIL_CAPACITOR in words:
+            position = words.index(TAIL_CAPACITOR)
+            nets = words[1:position]
+            tails = [TAIL_NODE.match(net) for net in nets]
+            if len(nets) == 2 and all(tails):
+                sizes = " ".join(words[position + 1:])
+                found.append((tails[0].group(1), tails[1].group(1), sizes))
+    if len(found) != STAGES // 2:
+        raise ModelError(f"{netlist}: {len(found)} tail capacitors in {cell}, "
+                         f"{STAGES // 2} expected")
+    return found
 
 
 def ring_wiring(capacitors: Sequence[tuple[str, str, float]],

@@ -14,9 +14,10 @@ module qvco_model #(
   parameter real C_NODE    = 40e-15,   // ring node with loads and wiring, F
   parameter real K_DELAY   = 5.5,      // period over stage RC, four stages
   parameter real K_SLOPE   = 0.0,      // rise of K_DELAY per hertz of ring frequency, s
-  parameter real T_START   = 20e-9,    // en rising to full-swing phases, s
+  parameter real T_START   = 5e-9,     // en rising to the tail line settled, s
+  parameter real T_RESTART = 57e-9,    // last ck0 edge to restarted, s
+  parameter real T_PULSE   = 3e-9,     // restarted rising to the kick, s
   parameter real ITUNE_MIN = 2e-6,     // A
-  parameter real T_RESTART = 50e-9,    // missing-edge time-out, s
 
   // bench cases
   parameter bit  DEAD      = 1'b0,     // every kick is lost
@@ -34,8 +35,7 @@ module qvco_model #(
   output real  freq
 );
 
-  localparam real PS      = 1.0e12;
-  localparam real T_PULSE = 5.0e-9;
+  localparam real PS = 1.0e12;
 
   // ----------------------------------------------------------------------------
   // Delay-cell physics

@@ -20,7 +20,8 @@ CASES = REPOSITORY / "tests" / "cases" / "model"
 
 def typical():
     return Parameters(VDD=1.8, VTP=0.7, BETA=4e-4, TAIL_GAIN=2.0, V_OFFSET=0.0,
-                      C_NODE=40e-15, K_DELAY=5.5, K_SLOPE=0.0, T_START=20e-9)
+                      C_NODE=40e-15, K_DELAY=5.5, K_SLOPE=0.0, T_START=20e-9,
+                      T_RESTART=57e-9, T_PULSE=3e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -149,27 +150,151 @@ def test_delay_fit_refuses(periods):
 
 
 # ------------------------------------------------------------------------------
-# Ring period
+# Driven chain
 # ------------------------------------------------------------------------------
 
-def test_steady_period_known_answer():
-    time = np.arange(0, 20e-9, 1e-12)
-    assert model.steady_period(time, np.sin(2 * np.pi * 0.8e9 * time)) == pytest.approx(1.25e-9, rel=1e-4)
+def chain(delay=100e-12, period=0.8e-9, stages=4, stop=6e-9, sign=1.0):
+    time = np.arange(0, stop, 1e-12)
+    outputs = [np.sin(2 * np.pi * (time - stage * delay) / period) for stage in range(stages)]
+    outputs[-1] = sign * outputs[-1]
+    return time, outputs
 
 
-def test_steady_period_rejects_a_drifting_ring():
-    time = np.arange(0, 20e-9, 1e-12)
-    chirp = np.sin(2 * np.pi * (0.5e9 * time + 0.5 * 5e16 * time ** 2))
-    with pytest.raises(ModelError, match="not steady"):
-        model.steady_period(time, chirp)
+def test_stage_delay_known_answer():
+    time, outputs = chain()
+    assert model.stage_delay(time, outputs, 1.6e-9) == pytest.approx(100e-12, rel=1e-3)
 
 
-def test_steady_period_needs_two_windows():
-    time = np.arange(0, 4e-9, 1e-12)
-    with pytest.raises(ModelError, match="needed"):
-        model.steady_period(time, np.sin(2 * np.pi * 0.8e9 * time))
+def test_stage_delay_doubles():
+    time, outputs = chain(delay=50e-12)
+    short = model.stage_delay(time, outputs, 1.6e-9)
+    time, outputs = chain(delay=100e-12)
+    assert model.stage_delay(time, outputs, 1.6e-9) == pytest.approx(2 * short, rel=1e-3)
+
+
+def test_stage_delay_refuses_an_inverted_stage():
+    time, outputs = chain(sign=-1.0)
+    with pytest.raises(ModelError, match="follows"):
+        model.stage_delay(time, outputs, 1.6e-9)
+
+
+def test_stage_delay_refuses_short_or_garbled_runs():
+    time, outputs = chain()
+    with pytest.raises(ModelError, match="whole period"):
+        model.stage_delay(time, outputs, 5.5e-9)
     with pytest.raises(ModelError):
-        model.steady_period(time, np.ones_like(time))
+        model.stage_delay(time, outputs[:1], 1.6e-9)
+    with pytest.raises(ModelError):
+        model.stage_delay(time, [outputs[0], outputs[1][:-5]], 1.6e-9)
+    broken = [values.copy() for values in outputs]
+    broken[2][3000] = float("nan")
+    with pytest.raises(ModelError):
+        model.stage_delay(time, broken, 1.6e-9)
+
+
+def test_fixed_period_known_answer():
+    # ring = 3 ns + 0.25 T crosses T at 4 ns
+    passes = [(3.6e-9, 3e-9 + 0.25 * 3.6e-9), (4.2e-9, 3e-9 + 0.25 * 4.2e-9)]
+    assert model.fixed_period(passes) == pytest.approx(4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("passes", [
+    [(4e-9, 4.1e-9)],
+    [(3e-9, 3e-9), (4e-9, 4.5e-9)],
+    [(3e-9, -3e-9), (4e-9, 4e-9)],
+    [(3e-9, float("nan")), (4e-9, 4e-9)],
+])
+def test_fixed_period_refuses(passes):
+    with pytest.raises(ModelError):
+        model.fixed_period(passes)
+
+
+def test_delay_constant_known_answer():
+    # 40 uA x 5.5885 ns / (40 fF x 1.0162 V) = 5.5
+    period = 1 / typical().frequency(20e-6)
+    assert model.delay_constant(20e-6, period, typical()) == pytest.approx(5.5, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Start path and restart timer
+# ------------------------------------------------------------------------------
+
+def tail_line(tau=4e-9, start=2e-9, stop=80e-9, final=0.6):
+    time = np.linspace(0, stop, 8001)
+    values = final * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+    return time, values
+
+
+def test_settle_time_known_answer():
+    # within 1 % of the final value after ln(100) time constants
+    time, values = tail_line()
+    assert model.settle_time(time, values, 2e-9) == pytest.approx(4e-9 * math.log(100), rel=0.01)
+
+
+def test_settle_time_doubles_with_the_time_constant():
+    time, fast = tail_line(tau=3e-9, stop=100e-9)
+    _, slow = tail_line(tau=6e-9, stop=100e-9)
+    ratio = model.settle_time(time, slow, 2e-9) / model.settle_time(time, fast, 2e-9)
+    assert ratio == pytest.approx(2.0, rel=0.01)
+
+
+def test_settle_time_follows_a_falling_line():
+    # from 1.0 to 0.4, the 0.6 V step falls to 1 % of 0.4 V after ln(150) tau
+    time, values = tail_line()
+    assert model.settle_time(time, 1.0 - values, 2e-9) == pytest.approx(
+        4e-9 * math.log(150), rel=0.01)
+
+
+def test_settle_time_refuses():
+    time, values = tail_line(tau=30e-9)
+    with pytest.raises(ModelError, match="not settled"):
+        model.settle_time(time, values, 2e-9)
+    time, values = tail_line()
+    with pytest.raises(ModelError):
+        model.settle_time(time, values[:-1], 2e-9)
+    with pytest.raises(ModelError):
+        model.settle_time(time, values, 90e-9)
+    with pytest.raises(ModelError):
+        model.settle_time(time, np.zeros_like(time), 2e-9)
+
+
+def restart_run(timeout=57e-9, pulse=3e-9):
+    # clock at 1 GHz to 20 ns, then restarted and kick as the enable block gives
+    time = np.arange(0, 200e-9, 10e-12)
+    clock = np.where(time < 20e-9, (np.sin(2 * np.pi * 1e9 * time) > 0) * 1.8, 0.0)
+    stop = 19.5e-9
+    flag = np.where((time >= stop + timeout) & (time < stop + timeout + pulse), 1.8, 0.0)
+    kick = np.where((time >= stop + timeout + pulse) & (time < stop + timeout + pulse + 0.2e-9),
+                    1.8, 0.0)
+    # a second time-out with no clock edge before it is not counted
+    flag = np.where((time >= stop + 2 * timeout + pulse) & (time < stop + 2 * timeout + 2 * pulse),
+                    1.8, flag)
+    kick = np.where((time >= stop + 2 * timeout + 2 * pulse)
+                    & (time < stop + 2 * timeout + 2 * pulse + 0.2e-9), 1.8, kick)
+    return time, clock, flag, kick
+
+
+def test_restart_times_known_answer():
+    found = model.restart_times(*restart_run(), 0.9)
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(57e-9, abs=0.05e-9)
+    assert found[0][1] == pytest.approx(3e-9, abs=0.05e-9)
+
+
+def test_restart_times_double():
+    single = model.restart_times(*restart_run(timeout=30e-9), 0.9)[0][0]
+    double = model.restart_times(*restart_run(timeout=60e-9), 0.9)[0][0]
+    assert double == pytest.approx(2 * single, rel=0.01)
+
+
+def test_restart_times_refuse():
+    time, clock, flag, kick = restart_run()
+    with pytest.raises(ModelError, match="no kick"):
+        model.restart_times(time, clock, flag, np.zeros_like(time), 0.9)
+    with pytest.raises(ModelError, match="no restart"):
+        model.restart_times(time, clock, np.zeros_like(time), kick, 0.9)
+    with pytest.raises(ModelError):
+        model.restart_times(time, clock[:-1], flag, kick, 0.9)
 
 
 # ------------------------------------------------------------------------------
@@ -199,6 +324,18 @@ def test_ring_wiring_missing_node():
                   in model.core_capacitors(CASES / "core.spice") if "o3n" not in (first, second)]
     with pytest.raises(ModelError, match="o3n"):
         model.ring_wiring(capacitors, {})
+
+
+def test_tail_capacitors_reads_the_ring_pairs():
+    found = model.tail_capacitors(CASES / "core_tails.spice")
+    assert sorted(found) == [("tail0", "tail2", "l=5 w=6"), ("tail1", "tail3", "l=5 w=5")]
+
+
+def test_tail_capacitors_refuses():
+    with pytest.raises(ModelError, match="0 tail capacitors"):
+        model.tail_capacitors(CASES / "core.spice")
+    with pytest.raises(ModelError, match="cannot read"):
+        model.tail_capacitors(CASES / "absent.spice")
 
 
 def test_core_capacitors_refuses():
@@ -265,40 +402,3 @@ def test_header_round_trip(tmp_path):
 def test_header_refuses(name):
     with pytest.raises(ModelError):
         model.read_header(CASES / name)
-
-
-# ------------------------------------------------------------------------------
-# Start-up from the kick
-# ------------------------------------------------------------------------------
-
-def growing_ring(rate=2e8, period=4e-9, kick=0.2e-9, stop=60e-9):
-    time = np.linspace(0, stop, 60001)
-    envelope = np.minimum(0.01 * np.exp(rate * np.maximum(time - kick, 0)), 1.0)
-    return time, envelope * np.sin(2 * np.pi * (time - kick) / period)
-
-
-def test_start_time_known_answer():
-    # the envelope reaches 0.9 at ln(90) / rate after the kick; the half-cycle
-    # peak that first clears it lies within half a period after that
-    time, values = growing_ring()
-    expected = math.log(90) / 2e8
-    found = model.start_time(time, values, 0.2e-9)
-    assert expected - 0.1e-9 <= found <= expected + 2.1e-9
-
-
-def test_start_time_doubles_with_slower_growth():
-    time, fast = growing_ring(rate=2e8, stop=80e-9)
-    _, slow = growing_ring(rate=1e8, stop=80e-9)
-    ratio = model.start_time(time, slow, 0.2e-9) / model.start_time(time, fast, 0.2e-9)
-    assert 1.7 < ratio < 2.3
-
-
-def test_start_time_refuses_a_dead_ring():
-    time = np.linspace(0, 50e-9, 5001)
-    with pytest.raises(ModelError):
-        model.start_time(time, 1e-3 * np.ones_like(time), 0.2e-9)
-
-
-def test_start_time_refuses_garbled_columns():
-    with pytest.raises(ModelError):
-        model.start_time(np.arange(10.0), np.arange(5.0), 0.0)
