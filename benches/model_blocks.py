@@ -37,6 +37,7 @@ SETTLE_CYCLES = 2
 MEASURED      = 2
 MAX_PASSES    = 4
 CONVERGED     = 0.01
+SLOPE_GUESS   = 0.3
 STEP_LIMITS   = (10e-12, 40e-12)
 
 # start path and restart timer
@@ -189,6 +190,11 @@ def chain_output(cell: int) -> str:
     return f"v(c{cell}p)-v(c{cell}n)"
 
 
+def chain_sign(cell: int) -> int:
+    """+1 or -1, so that every group's outputs are in phase with group 0's."""
+    return -1 if (cell // model.STAGES) % 2 else 1
+
+
 def chain_deck(corner: bench.Corner, itune: float, period: float, swing: float,
                wiring, tails) -> str:
     """Eight delay cells driven at one period, as two unrolled rings of four.
@@ -196,7 +202,9 @@ def chain_deck(corner: bench.Corner, itune: float, period: float, swing: float,
     Cell k of each group stands for ring cell k, with its node wiring, its
     converter, its wire and its tail capacitor to cell k + 2 of the same group,
     which the chain itself drives, so at T = 8 td every node and tail sees the
-    ring's own waveforms. Cell 8 is the last one's input load.
+    ring's own waveforms. Each group takes its input crossed, as cell 0 does
+    in the ring, so the small p-n imbalance of the wiring does not add up
+    along the chain. Cell 8 is the last one's input load.
     """
     middle = f"{{vdd - {swing / 2:.6e}}}"
     lines = supply_lines(corner, "model_blocks: driven chain of delay cells", itune) + [
@@ -211,6 +219,8 @@ def chain_deck(corner: bench.Corner, itune: float, period: float, swing: float,
         lines.append(f"XC{cell} {source[0]} {source[1]} c{cell}p c{cell}n 0 0 t{cell} "
                      f"vbp vbn vdd 0 qvco_delay_cell")
         source = (f"c{cell}p", f"c{cell}n")
+        if cell % model.STAGES == model.STAGES - 1:
+            source = source[::-1]
     lines += ["", "* tail capacitors, each to the cell two stages on"]
     for group in range(CHAIN_CELLS // model.STAGES):
         base = group * model.STAGES
@@ -221,9 +231,7 @@ def chain_deck(corner: bench.Corner, itune: float, period: float, swing: float,
     for cell in range(CHAIN_CELLS):
         lines.append(converter_line(f"XV{cell}", f"c{cell}p", f"c{cell}n", "vbn"))
         stage = cell % model.STAGES
-        lines += [line.replace(f"_o{stage}", f"_{cell}_o{stage}")
-                  for line in wire_lines({f"o{stage}p": f"c{cell}p",
-                                          f"o{stage}n": f"c{cell}n"})]
+        lines += wire_lines({f"o{stage}p": f"c{cell}p", f"o{stage}n": f"c{cell}n"})
     lines += ["", "* the core's extracted wiring, group by group"]
     for group in range(CHAIN_CELLS // model.STAGES):
         rename = {"vdd": "vdd", "vbp": "vbp", "vbn": "vbn"}
@@ -251,11 +259,12 @@ def chain_deck(corner: bench.Corner, itune: float, period: float, swing: float,
 
 
 def held_cells(wiring, tails) -> list[str]:
-    """Four delay cells on the tail line, each its own unity-gain follower.
+    """Four delay cells on the tail line, each in unity negative feedback.
 
-    Every cell's outputs feed back to its inputs crossed, so the cells sit at
-    the ring's balanced point without a loop that could oscillate, and the
-    tail line sees the ring's tails, tail capacitors and converter tails.
+    Every cell's outputs feed back to its own inputs crossed, so the cells
+    sit at the ring's balanced point with no loop that could oscillate, and
+    the tail line carries the ring's tails, tail capacitors and converter
+    tails.
     """
     lines = []
     rename = {"vdd": "vdd", "vbp": "vbp", "vbn": "vbn", "vbn_ring": "vbn_ring"}
@@ -381,10 +390,11 @@ def run_bias(corner: bench.Corner, itune: float, wiring) -> dict:
 def run_chain(corner: bench.Corner, point: dict, guess: float, wiring, tails) -> tuple[float, int]:
     """Ring period of the chain, the period T at which it gives T = 8 td.
 
-    The stage delay shortens as the drive period does, so each pass drives
-    at the last measured 8 td. Once that lies within CONVERGED of the drive,
-    the last two passes are joined by a line and its crossing with T = 8 td
-    is the period.
+    The stage delay shortens as the drive period does, by about SLOPE_GUESS
+    of it, so the second pass drives where a line of that slope through the
+    first crosses T = 8 td, and every later pass where the line through the
+    last two does. Once a pass's 8 td lies within CONVERGED of its drive,
+    that crossing is the period.
     """
     period = guess
     passes = []
@@ -394,13 +404,16 @@ def run_chain(corner: bench.Corner, point: dict, guess: float, wiring, tails) ->
                                           point["swing"], wiring, tails))
         table = table_of(folder)
         time = waveform.column(table, "time")
-        outputs = [waveform.column(table, chain_output(cell))
+        outputs = [chain_sign(cell) * waveform.column(table, chain_output(cell))
                    for cell in range(model.STAGES - 1, CHAIN_CELLS)]
         ring = 2 * model.STAGES * model.stage_delay(time, outputs, SETTLE_CYCLES * period)
         passes.append((period, ring))
-        if abs(ring / period - 1) <= CONVERGED and len(passes) >= 2:
-            return model.fixed_period(passes[-2:]), attempt
-        period = ring
+        if len(passes) >= 2:
+            period = model.fixed_period(passes[-2:])
+            if abs(ring / passes[-1][0] - 1) <= CONVERGED:
+                return period, attempt
+        else:
+            period = ring + SLOPE_GUESS / (1 - SLOPE_GUESS) * (ring - period)
     raise bench.BenchError(f"chain at {label(point['itune'])}: period not settled "
                            f"after {MAX_PASSES} runs ({period:.4e} s)")
 
