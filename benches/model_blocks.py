@@ -36,7 +36,8 @@ CHAIN_CELLS   = 2 * model.STAGES
 SETTLE_CYCLES = 2
 MEASURED      = 2
 MAX_PASSES    = 4
-CONVERGED     = 0.01
+CONVERGED     = 0.025
+SPAN          = 0.1
 SLOPE_GUESS   = 0.3
 STEP_LIMITS   = (10e-12, 40e-12)
 
@@ -394,7 +395,8 @@ def run_chain(corner: bench.Corner, point: dict, guess: float, wiring, tails) ->
     of it, so the second pass drives where a line of that slope through the
     first crosses T = 8 td, and every later pass where the line through the
     last two does. Once a pass's 8 td lies within CONVERGED of its drive,
-    that crossing is the period.
+    and the two drives within SPAN of each other, that crossing is the
+    period; the line's own error then stays within about 0.1 %.
     """
     period = guess
     passes = []
@@ -409,8 +411,9 @@ def run_chain(corner: bench.Corner, point: dict, guess: float, wiring, tails) ->
         ring = 2 * model.STAGES * model.stage_delay(time, outputs, SETTLE_CYCLES * period)
         passes.append((period, ring))
         if len(passes) >= 2:
+            (drive1, _), (drive2, _) = passes[-2:]
             period = model.fixed_period(passes[-2:])
-            if abs(ring / passes[-1][0] - 1) <= CONVERGED:
+            if abs(ring / drive2 - 1) <= CONVERGED and abs(drive1 / drive2 - 1) <= SPAN:
                 return period, attempt
         else:
             period = ring + SLOPE_GUESS / (1 - SLOPE_GUESS) * (ring - period)
