@@ -278,7 +278,7 @@ def held_cells(wiring, tails) -> list[str]:
         rename.update({f"o{stage}p": positive, f"o{stage}n": negative,
                        f"tail{stage}": f"ht{stage}"})
     for first, second, sizes in tails:
-        lines.append(f"XCT{first[-1]}{second[-1]} h{first} h{second} "
+        lines.append(f"XCT{first[-1]}{second[-1]} ht{first[-1]} ht{second[-1]} "
                      f"{model.TAIL_CAPACITOR} {sizes}")
     lines += wire_lines({f"o{stage}{side}": f"h{stage}{side}"
                          for stage in range(model.STAGES) for side in "pn"})
