@@ -19,11 +19,12 @@ from typing import Callable
 
 import numpy as np
 
-from . import waveform
+from . import model, waveform
 from .waveform import WaveformError
 
 ROOT     = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "vco.sp"
+TYPICAL  = ROOT / "model" / "qvco_model_tt.svh"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -162,10 +163,35 @@ def search(frequency_of: Callable[[float], float], target_ghz: float,
     raise BenchError(f"no convergence on {target_ghz} GHz in {MAX_TRIALS} runs")
 
 
+def start_current(target_ghz: float, header: Path = TYPICAL) -> float:
+    """The tuning current at which the committed typical model gives target_ghz.
+
+    Only a first guess for the search, which then runs on transistors: at tt
+    it saves one or two runs, at the other corners it is off by their spread.
+    """
+    try:
+        parameters = model.read_header(header)
+        low, high = ITUNE_MIN, ITUNE_MAX
+        if not parameters.frequency(low) < target_ghz * 1e9 < parameters.frequency(high):
+            return 100e-6
+        for _ in range(40):
+            middle = math.sqrt(low * high)
+            if parameters.frequency(middle) < target_ghz * 1e9:
+                low = middle
+            else:
+                high = middle
+    except model.ModelError as error:
+        raise BenchError(f"no start current from the typical model: {error}") from error
+    return math.sqrt(low * high)
+
+
 def search_run(corner: Corner, target_ghz: float, tstop: float,
-               start: float = 100e-6) -> tuple[float, float, int, dict]:
-    """search() on whole-VCO runs of tstop; also returns the converged table."""
+               start: float | None = None) -> tuple[float, float, int, dict]:
+    """search() on whole-VCO runs of tstop, from the typical model's current
+    unless a start is given; also returns the converged table."""
     tables = {}
+    if start is None:
+        start = start_current(target_ghz)
 
     def frequency_of(itune):
         table = run(corner, f"itune_{itune * 1e6:.2f}u", itune, tstop)

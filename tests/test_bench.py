@@ -11,7 +11,7 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 
-from measure import bench  # noqa: E402
+from measure import bench, model  # noqa: E402
 from measure.waveform import WaveformError  # noqa: E402
 
 CASES = REPOSITORY / "tests" / "cases" / "bench"
@@ -57,6 +57,27 @@ def test_search_gives_up():
     calls = iter([0.5, 2.0] * 10)
     with pytest.raises(bench.BenchError, match="no convergence"):
         bench.search(lambda itune: next(calls), 1.0)
+
+
+def test_start_current_inverts_the_typical_model(tmp_path):
+    header = tmp_path / "typical.svh"
+    parameters = model.Parameters(VDD=1.8, VTP=0.67, BETA=3.3e-3, TAIL_GAIN=2.0, V_OFFSET=0.0,
+                                  C_NODE=41e-15, K_DELAY=6.5, K_SLOPE=0.0, T_START=5e-9,
+                                  T_RESTART=57e-9, T_PULSE=3e-9)
+    header.write_text(model.header_text(parameters, "a test"))
+    for target in (0.5, 1.0):
+        itune = bench.start_current(target, header)
+        assert parameters.frequency(itune) == pytest.approx(target * 1e9, rel=1e-6)
+    assert bench.start_current(1.0, header) > bench.start_current(0.5, header) * 1.5
+
+
+def test_start_current_needs_a_readable_model(tmp_path):
+    header = tmp_path / "typical.svh"
+    header.write_text("`define QVCO_MODEL_TT \\\n    .VDD (1.8)\n")
+    with pytest.raises(bench.BenchError, match="typical model"):
+        bench.start_current(1.0, header)
+    with pytest.raises(bench.BenchError, match="typical model"):
+        bench.start_current(1.0, tmp_path / "none.svh")
 
 
 # ------------------------------------------------------------------------------
