@@ -386,25 +386,35 @@ and the frequency is
 with C_NODE the capacitance of one ring node with its loads and wiring. The
 phases follow at quarter periods, ckdiv toggles on every eighth rising edge
 of ck0, and the ring starts T_START after en rises. While en is low every
-output is low. If ck0 shows no edge for T_RESTART (nominally 50 ns) while en
-is high, the model pulses restarted for 5 ns and kicks the ring again. Two
-bench parameters make the ring dead (DEAD) or make it ring only for BURST
-cycles after each kick, and F_FORCE sets a frequency outside the tuning
-range.
+output is low. If ck0 shows no edge for T_RESTART while en is high, the
+model raises restarted and kicks the ring again T_PULSE later. After such a
+kick it waits T_START again, which is the tail line's settling from en, so
+the model restarts later than the circuit would, whose tail line is
+already on. Two bench parameters make the ring dead (DEAD) or make it ring
+only for BURST cycles after each kick, and F_FORCE sets a frequency outside
+the tuning range.
 
 The parameters are fitted at each corner by block benches
 (``benches/model_blocks.py``) at 25, 60 and 150 uA, never at the compared
-currents. The bias bench is the extracted core with its ring held off,
-feeding switched delay cells with the ring's loads (a converter, the top
-cell's estimated wire and the core's extracted wiring read from the
-netlist). Its operating point gives the swing and the switched tail current
-(VTP, BETA, TAIL_GAIN, V_OFFSET), and an AC probe of one node gives C_NODE.
-The ring bench is the extracted core's own ring with its converter loads,
-started by one kick pulse. Its steady period gives K_DELAY and K_SLOPE, and
-T_START is the time from the kick to 90 % of its final swing at 25 uA. That
-latency starts with the tails already on, so it is shorter than the whole
-VCO's start-up from en (row startup), which includes the tail line's switch
-and the common mode's settling.
+currents, and no block bench oscillates. The bias bench is the extracted
+core with its ring held off, feeding switched delay cells with the ring's
+loads (a converter, the top cell's estimated wire and the core's extracted
+wiring read from the netlist). Its operating point gives the swing and the
+switched tail current (VTP, BETA, TAIL_GAIN, V_OFFSET), and an AC probe of
+one node gives C_NODE. The delay bench is a driven chain of eight delay cells
+on the same bias, two groups of four, each taking its input crossed as ring
+cell 0 does, with every node loaded as in the ring and each cell's tail
+capacitor joined to the cell two stages on, which the chain itself drives.
+A differential sine drives the first group, and the drive period is moved
+until it equals eight stage delays of the second group, so K_DELAY and
+K_SLOPE come from the stage delay at the ring's own period without a ring.
+The start-path bench holds four crossed cells in negative feedback on the
+tail line with their converters and wire, and T_START is the time from en
+to the tail line settling within 1 % at 25 uA. It is the bias loop's
+response to enable and leaves out the ring's growth from the kick and the
+common mode's settling, which the startup row covers. The enable block's
+own bench stops the phases once low and once high and gives T_RESTART (the
+last ck0 edge to restarted) and T_PULSE (restarted to the kick).
 
 ``make model-params`` writes the typical set to ``model/qvco_model_tt.svh``,
 which the counter's bench includes. The model_fit bench fits afresh at tt
