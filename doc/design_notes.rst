@@ -581,6 +581,51 @@ tuning slope) after 10 to 15 ns for start-up, so every current from 20 to
 200 uA gives a divide ratio. Own row function_mid runs 110 uA at every
 corner.
 
+1.33 Model delay from a driven chain at the ring's own period
+-------------------------------------------------------------
+
+Seen: the delay constants were fitted to the oscillation of the extracted
+core's own ring at 25, 60 and 150 uA and compared with that ring inside the
+VCO, so the model row tested interpolation along the ring's own curve
+(worst 3.90 % at ss_cold, 200 uA, the one extrapolated point). The ring
+deck had an ideal kick and no enable switch, and T_RESTART was a fixed
+50 ns against 35 to 93 ns in the enable block.
+
+Fix: every delay parameter now comes from a bench that does not oscillate.
+The chain of entry 1.20 returned with the cause found there removed: each
+cell's tail capacitor joins the cell two stages on, which the chain itself
+drives as the ring would, and the drive period is iterated until it equals
+eight stage delays. T_START comes from a start-path bench (held cells in
+negative feedback on the tail line) and T_RESTART and T_PULSE from the
+enable block alone. Three failures were met on the way:
+
+- The period iteration T = 8 td had not settled after four runs at ff_cold,
+  25 uA, because the stage delay shortens with the drive period (slope 0.3
+  to 0.4 at low current) and the first guess was 40 % off (K is 4.4 there,
+  against 6.5 assumed). The second pass now assumes a slope of 0.3 and later
+  passes step along the line through the last two, accepting a result at
+  2.5 % agreement over a span of 10 % or less. Two pass pairs then agree
+  within 0.01 to 0.09 %.
+- With every group uncrossed the chain's differential outputs drifted to
+  -0.56 / +0.83 V at ff_cold, because the p/n imbalance of the extracted
+  wiring adds up along an open chain, which the ring's crossed link cancels.
+  Each group now takes its input crossed (outputs +/-0.46 V, periods at tt
+  moved by 0.05 % or less).
+- In the start-path bench the held cells' tail capacitors were tied to nets
+  that nothing else used, a naming slip. With them joined T_START at tt moved
+  from 5.61 to 5.64 ns.
+
+The chain reads within 1.0 to 1.5 % of the whole VCO at the tuning ends
+(0.2932 against 0.2976 GHz at ff_hot, 20 uA; 1.2090 against 1.1970 GHz at
+ss_cold, 200 uA, scratch chain runs at the compared currents, not part of
+the fit). The rest of the model's error is the straight line K = K_DELAY +
+K_SLOPE f extrapolated outside 25 to 150 uA: the chain's K is concave at tt,
+ff_hot and ff_cold (4.40 / 5.00 / 5.85 at ff_cold) and convex at ss_cold
+(5.99 / 5.86 / 5.82, and 5.96 at 200 uA, where the tail enters triode at the
+input crossing, entries 1.14 and 1.18). A node capacitance growing with the
+overdrive was tried offline on the same data and made ss_cold worse, so no
+term was added. The row's figures are in Section 3.
+
 2 Simulation cost
 =================
 
