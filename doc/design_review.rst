@@ -8,8 +8,11 @@ corner and is kept with its severity, the fix taken and the test or run that
 covers it. Cases C1 and C2 came from a second reading of the plan and the
 specification. Cases D1 to D5 came from a review of the first cut's
 netlists, benches and sign-off waveforms, and E1 to E6 from a reading of the
-specification, the plan and the work that followed the first cut. Each was
-shown there with a run or a recomputed number.
+specification, the plan and the work that followed the first cut. F1 to F6
+came from a review of the drawn core, the model and the counter, run bench
+by bench, and P1 from a reading of the plan for the next work. Each was
+shown there with a run or a recomputed number. The rows marked M are minor
+findings of the same review.
 
 1 Findings
 ==========
@@ -235,6 +238,83 @@ repository and runs in CI, unless the table says that it is not built yet.
        current per tuning current.
      - Fault half_width_diode (own row model_tail_gain, 1.7 to 2.3, on the
        bias bench model_blocks at every corner).
+
+   * - F2
+     - The model's delay constants were fitted to the oscillation of the
+       ring that model_fit compares with, so the row tested interpolation
+       along the ring's own curve. The ring deck had an ideal kick and no
+       enable switch, and T_RESTART was a fixed 50 ns against 35 to 93 ns.
+     - Serious
+     - Every delay parameter comes from a bench that does not oscillate: a
+       driven chain of delay cells with the ring's loads and its antiphase
+       tails joined, at a drive period equal to eight stage delays. T_START
+       comes from a start-path bench, T_RESTART and T_PULSE from the enable
+       block alone, each at every corner (design notes, entry 1.33).
+     - Row model (bench model_fit, every corner) and own row model_params.
+   * - F3
+     - Runs with ``--schematic`` carry none of the core's wiring (7.4 fF a
+       ring node, 30 fF on vbp, 23 fF on vbn), so they run 17 to 21 % fast,
+       and bias_op drives its cell from an ideal VCVS.
+     - Minor
+     - Every such figure in the records says that it comes from the
+       schematic core, and bias_op's deck names the VCVS a bench instrument
+       and balanced_gain a schematic figure.
+     - Design notes, Section 6.2. Reading of ``benches/bias_op.sp``.
+   * - F4
+     - No run showed the restart kick starting a stopped ring. With cell 0
+       or every cell shorted and released the ring started on its own, and
+       with the tuning current absent a static differential held it.
+     - Minor
+     - No circuit change. The datasheet and the design notes state that no
+       transistor run needed the kick, with those runs (entry 1.30).
+     - Own rows restart_ramp, restart_step, restart_absent (the ring runs
+       after each event), restarts_vco and restarts_reenable (no wrong
+       firing).
+   * - F5
+     - After a reset with ckdiv stopped, a start, and the ring starting in
+       the window, the count read two short (878 against 880), because the
+       ckdiv side's reset release took the first two edges.
+     - Minor
+     - The ckdiv side takes rst_n directly. It is released while the window
+       is closed and its flops hold zero, so no release can change a flop
+       (entry 1.31).
+     - counter_tb case reset_ring_stopped (count error 2.21 before the fix,
+       0.81 after), rows counter_bench and counter_count, and the flow's
+       slack rows.
+   * - F6
+     - The vco bench stopped 55 ns after enable above 99 uA, which at a
+       mid-range current at a slow corner held two ckdiv periods after
+       start-up, so the divide ratio failed on a sound ring.
+     - Minor
+     - The run length follows the tuning current: 52 ring cycles at
+       5.5 GHz/mA after 10 to 15 ns of start-up (entry 1.32).
+     - Own row function_mid (110 uA, every corner).
+   * - M1
+     - prescaler_load drove the prescaler and its dummy from ideal pulse
+       sources.
+     - Minor
+     - Each is driven by its own sky130_fd_sc_hd__clkbuf_4, and its charge
+       is read behind the buffer over windows placed at the buffered edge.
+     - Own row prescaler_dummy (bench prescaler_load, every corner).
+   * - M2
+     - ``make vco ITUNE=1.5e-4`` simulated and then failed to find its run
+       folder, a wrong corner printed only "no run", and the log reported a
+       missed 20 uA row for a 200 uA run.
+     - Minor
+     - The main job runs through ``benches/main_job.toml``, which holds the
+       vco bench and the corners but no rows, finds the run folder by its
+       corner, and prints signoff's own error when the run cannot be made.
+     - ``tests/test_measure.py`` (a run named in signoff's number form, no
+       run of the corner, two runs of the corner), ``make vco
+       CORNER=nokit``.
+   * - M3
+     - The README and datasheet quoted an earlier commit's CI run for the
+       tree.
+     - Minor
+     - Each figure names the run that made it. Where a run of an earlier
+       commit stands for the tree, its circuits, benches and configurations
+       were compared with the tree's and its figures with the final CI run.
+     - README Section 2, datasheet Section 7.
 
 2 Runs for R1 to R4
 ===================
