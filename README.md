@@ -18,7 +18,8 @@ The ring and the replica bias are drawn as one core (`layout/qvco_core.py`),
 and every row of the sign-off run simulates its extracted netlist. The
 converters, the enable block and the prescaler are simulated as schematics
 with estimated wire loads. A restart path in the enable block re-fires the
-start-up kick when ck0 stops for about 50 ns while en is high. The test
+start-up kick when ck0 stops for 57 ns at tt (35 to 93 ns over the corners)
+while en is high. The test
 mode's frequency counter (`rtl/qvco_counter.sv`, sky130_fd_sc_hd, through the
 kit's stock OpenROAD flow) counts ckdiv over 256 periods of the tester's
 10 MHz reference, and its self-checking bench runs around a real-number
@@ -153,8 +154,10 @@ counter. `make counter` runs the counter's bench and reset test, `make flow`
 its stock flow, and `make model-params` rewrites the model's typical set
 (`model/qvco_model_tt.svh`) from the block benches. `make plots
 RUN=build/signoff/qvco/spec` draws the datasheet's curves from a sign-off
-run. `make mismatch` (200 fixed-seed samples at 1 GHz) and `make crossings`
-(the crossed corners) are records kept in the design notes, not CI steps.
+run. `make mismatch` (200 fixed-seed samples at 1 GHz, with each spacing's
+spread split into the ring's own crossings and what the converters add) and
+`make crossings` (the crossed corners) are records kept in the design notes,
+not CI steps.
 
 | Path | Contents |
 |---|---|
