@@ -83,7 +83,8 @@ the supply moves, while the common mode sees none of them.
 
 While en is low the ring's tail gate line is held at vss and the converter
 tails, which share that line, are off. Each converter pulls its first-stage
-outputs to vdd, so both of its phases sit at vss, and the prescaler's supply
+outputs to vdd and its comparator outputs to vss, so both of its phases sit
+at vss, and the prescaler's supply
 rail is switched off with ckdiv held low. Only the bias branches (tuning
 diode, replica and OTA) draw current then. On the rising edge of en the line
 is switched to Vbn through a transmission gate, and a one-shot pulls one
@@ -122,12 +123,15 @@ inverters in the enable block, so ck0 carries no extra load.
 ------------------------
 
 One converter on cell 0 gives ck0 and ck180, and one on cell 2 gives ck90 and
-ck270. Each converter is an NMOS pair whose tail is on the ring's switched
-gate line, with PMOS diode loads beside cross-coupled PMOS of twice their
-width, so the stage regenerates and its two outputs swing nearly rail to
-rail. Three inverters follow on each output. The second and third are skewed
-against each other to bring the duty cycle to 50 %, and no duty lock ties the
-phases. The prescaler is two TSPC divide-by-4 stages, each a twisted ring of
+ck270. Each converter amplifies before it decides. Its first stage is an
+NMOS pair whose tail is on the ring's switched gate line, with PMOS diode
+loads beside cross-coupled PMOS of 0.85 of their width, so it has a gain of
+about 2 at the crossing and no hysteresis, and its outputs cross where the
+ring cell's outputs cross. Two current-mirror comparators then decide on the
+sign of that difference, one for each phase, and each phase rises on its
+comparator's direct PMOS edge. Two inverters follow each comparator, the
+second sized to drive the phase's load. No duty lock ties the phases.
+The prescaler is two TSPC divide-by-4 stages, each a twisted ring of
 two flip-flops with every state in its cycle, so it needs no reset when its
 rail returns.
 

@@ -228,13 +228,14 @@ tt, against 12.5 fF for the first cut's pair of converters on each cell).
 The delay from the input crossing to the phase's mid-rail rise is still
 202 ps at tt and 286 ps at ss_cold.
 
-1.13 Quadrature error (open)
-----------------------------
+1.13 Quadrature error (first converter)
+---------------------------------------
 
 Seen: with the new converter, ten fixed-seed samples at 1 GHz, tt, read
 1.52 to 5.84 deg in one run and 2.33 to 7.44 deg in another with the supply
 fix of entry 1.14 in the core cells, two of ten above 5 deg in each. The
-sign-off figure is in Section 3, and the 200-sample run in Section 8.
+sign-off run of commit 01eac67 read 1.39 to 9.13 deg, one of ten above
+5 deg, and its 200-sample run 140 of 200 within 5 deg (Section 8).
 
 Cause: the split run of Section 4 puts about 1.4 deg of spacing sigma in
 the ring (the PMOS loads) and 1.5 to 2.05 deg in the converters, where the
@@ -246,14 +247,12 @@ times the pair area, the loads at L = 0.3 um, four times the inverters and
 twice the tail each left the converter above 1.65 deg. A larger pair adds
 ring-node capacitance at about 2.4 % of frequency per fF.
 
-Fix: none that meets the row yet. The attempts above are the recorded
-attempts, and the row stays in ``signoff/pending`` with its figure. A
-larger, separate Vbp device in the ring loads (its gate is on Vbp, not on
-the node) has not been tried. It could at best remove the ring's share:
-with the 2.7 to 2.9 deg of spacing sigma of the 200-sample run (Section 8)
-and 1.4 deg of it in the ring, the rest is about 2.4 deg, and at that sigma
-about one sample in seven still has a spacing more than 5 deg off, so the
-row needs the converter's share cut as well.
+Fix: the four sizings above left the converter above 1.65 deg, and a
+larger, separate Vbp device in the ring loads could at best have removed the
+ring's share: with 2.7 to 2.9 deg of spacing sigma in the 200-sample run of
+this converter and 1.4 deg of it in the ring, the rest was about 2.4 deg,
+about one sample in seven more than 5 deg off. Entry 1.34 replaced this
+converter with one that amplifies before it decides, which meets the row.
 
 1.14 Supply sensitivity from the tail
 -------------------------------------
@@ -626,6 +625,95 @@ input crossing, entries 1.14 and 1.18). A node capacitance growing with the
 overdrive was tried offline on the same data and made ss_cold worse, so no
 term was added. The row's figures are in Section 3.
 
+1.34 Converter that amplifies before it decides
+-----------------------------------------------
+
+Seen: the converter of entry 1.12 decided at unity gain. At tt, 1 GHz, on the
+extracted core the ring node crosses at 6.6 mV/ps and the first stage's
+outputs followed it at about 7 mV/ps, so every offset of the converter
+became time at the ring's own slope. From the kit's threshold mismatch it
+carried about 20 mV referred to its input (diode loads 0.75/0.15 um about
+24.7 mV, cross-coupled loads 1.5/0.15 um 17.5 mV, pair 2.4/0.2 um 6.9 mV),
+about 3 ps an edge. Ten sign-off samples at tt read 1.39 to 9.13 deg, and the
+split of those samples (the measure's ring and converter lines) put 1.31 to
+1.97 deg of spacing sigma in the ring and 2.01 to 2.36 deg in the
+converters.
+
+Cause: cross-coupled loads at twice the diode width make the first stage a
+latch with hysteresis, which trips late on the ring's slow differential
+edge and turns each load's offset, and the ring's level differences, into
+time.
+
+Attempts, each on the whole VCO with the extracted core unless it says
+otherwise:
+
+- A. A resistor-loaded linear first stage (res_high_po 1.41/28 um, 6.73 kOhm,
+  whose noise in .noise was 1.057e-8 V/rtHz, the 4kTR figure) before a
+  comparator and a latch, in a scratch harness of two converters on ideal
+  quadrature sines (20 fixed seeds): 1.56 to 1.86 deg of spacing sigma
+  against 1.76 to 2.35 deg for the converter of entry 1.12 in the same
+  harness, the pair alone 0.86 to 1.13 deg. The gain reached 2.3 to 3, not
+  the 4 planned, within the stage's headroom, the delay was 293 ps and the
+  power 9.65 mW at 200 uA, and one whole-VCO run at 200 uA, tt, took
+  114.6 CPU-s against 81.8. Too slow and too near the 10 mW limit; dropped.
+- B. The converter of entry 1.12 with every device area-scaled for matching
+  (tail 17/0.28 um). It was not run to a figure, because its input load and
+  tail line capacitance repeat the cost of entry 1.12's larger tails.
+- C. Cross-coupled loads below the diode width, so the stage amplifies
+  without hysteresis, then current-mirror comparators of small devices. Five samples read a converter part of
+  1.8 to 3.9 deg and a worst of 6.05 deg, the comparators' own offset now
+  dominant.
+- D. As C with the comparators sized for matching (PMOS inputs 2/0.15 um,
+  NMOS mirrors 2/0.3 um) and the tail halved to 6/0.2 um, so the first
+  stage's outputs sit above the pair's triode edge with the smaller
+  cross-coupled loads. Ten sign-off samples at tt (``signoff sim
+  signoff/qvco.toml vco_1ghz --corner tt --samples 10 -j 5`` on the work
+  branch, 3 min 43 s, 14.4 CPU-min) read a worst of 4.94 deg, all ten within
+  5 deg, mean 3.21 deg; spacing sigma 1.48 to 2.04 deg, of which the ring
+  1.32 to 1.92 and the converters 1.13 to 2.09 deg; duty mean 49.44 %,
+  worst 48.04 %.
+
+Fix: attempt D is the converter (``cells/qvco_converter.spice``). The
+first stage's cross-coupled loads are 0.64/0.15 um beside 0.75/0.15 um
+diodes, 0.85 of the diode, which gives a gain of about 2 at the crossing and
+no hysteresis, so an and ap cross where the ring cell's outputs cross. Two
+current-mirror comparators then decide on the sign of an - ap, one for each
+phase, and their PMOS inputs sit one diode drop below vdd as the first
+stage's diodes do, so they conduct at every corner without a tail of their
+own. Each phase rises on its comparator's direct PMOS edge. The nominal
+quadrature error at 1 GHz, tt, reads 0.45 deg and duty 49.59 to 49.62 %
+(``signoff sim`` of vco_1ghz in a scratch configuration of one tt corner
+without mismatch, not kept). The sign-off figures are in
+Section 3 and the 200-sample run in Section 8. The plan's design target, a
+spacing sigma of 1.2 deg or less over 200 samples, is not met (Section 8):
+the quadrature row is met, with little margin, and the ring's own share
+(entry 1.35) is already above that target.
+
+1.35 Ring loads of larger area
+------------------------------
+
+Seen: the split of entry 1.34 puts 1.3 to 2.0 deg of spacing sigma in the
+ring, where the 10/0.15 um PMOS loads dominate (Section 4), against a share
+of 1.0 to 1.1 deg in the plan's budget.
+
+Attempt: diodes of 13/0.15 um and Vbp devices of 20/0.3 um, in a scratch
+run. The ring stopped: at
+equal Vsg a 0.3 um pfet_01v8 carried 1.6 to 7 % of the current of a
+0.15 um one over the corners (its threshold is about 0.9 V there), so the Vbp half
+no longer holds the node at Vbp and the cell's gain falls below one. Wider
+devices at L = 0.15 um did not bring the ring's sigma down beyond the spread
+of ten samples (their figures were not kept). Over the same samples the
+core alone, read at the converters' outputs, gave 2.05 to 2.37 deg, about
+1.6 times its own crossings, which led to the converter of entry 1.34
+rather than to the loads.
+
+Fix: none taken. The ring loads, the drawn core and the tail gain row are
+unchanged, so no redraw was needed. Halving the loads' share needs about
+four times their area, which at L = 0.15 um adds far more than the plan's
+10 fF a node (design review, P1), and a longer Vbp device needs a new
+tuning diode of the same length, which changes the swing at every corner.
+That is left for a redraw of the core.
+
 2 Simulation cost
 =================
 
@@ -888,6 +976,52 @@ without it in the tail to 1.3 to 2.0 deg, and without any in the input
 stage to 0.6 to 0.75 deg. The budget for the whole IP is 1.2 deg of sigma
 for each adjacent spacing (3.3 ps at 1 GHz).
 
+The split was repeated on the converter of entry 1.34. The measure
+(``measure/mismatch.py``) reads each phase edge against the ring's own
+differential crossing of the cell that drives it, so every run of
+vco_1ghz gives a ring part and a converter part of each spacing. In the
+200-sample run of Section 8 the ring part had 1.42 to 1.51 deg of sigma and
+the converter part 1.86 to 2.06 deg, the whole 2.26 to 2.39 deg. Three
+further runs of the ten sign-off seeds at tt (``signoff sim
+signoff/qvco.toml vco_1ghz --corner tt --samples 10`` on scratch copies,
+not kept) took the mismatch out of one group of the converter at a time,
+against the same seeds with every device (the sign-off run of Section 3).
+The converter part of the four spacings read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - Converter part, sigma of each spacing (deg)
+     - Worst quadrature error (deg)
+   * - Every device
+     - 2.08 / 1.14 / 1.61 / 1.95
+     - 4.92
+   * - All but the first stage's loads
+     - 1.61 / 0.82 / 1.25 / 1.53
+     - 4.45
+   * - All but the pair and its tail
+     - 1.88 / 1.42 / 1.30 / 1.99
+     - 4.62
+   * - All but the comparators
+     - 1.34 / 0.94 / 1.53 / 1.24
+     - 5.22
+
+Taken as root-sum-square shares of about 1.74 deg in all, the first stage's
+loads carry about 1.1 deg, the comparators about 1.2 deg, the pair and tail
+about 0.45 deg and the output inverters the rest, about 0.45 deg. Ten
+samples fix these shares only roughly. Neither large share falls with area
+at the present current. The loads work in strong inversion at L = 0.15 um,
+so a wider load lowers its threshold spread but raises its gm about as much,
+and a longer one needs a much larger Vsg: at Vsg = 0.9 V a 0.3 um
+pfet_01v8 carried 6 % of the current of a 0.15 um one of the same W/L (tt,
+a one-deck check). The comparators' inputs sit at the first stage's Vsg, so
+a wider input draws proportionally more current, and the power at 1 GHz is
+7.1 mW against a target of 8.5 mW. A larger pair gm would divide both
+shares, but adds ring-node capacitance at about 2.4 % of frequency per fF.
+The ring part alone, 1.42 to 1.51 deg, is above the design target of
+1.2 deg for the whole spacing.
+
 5 Supply isolation run
 ======================
 
@@ -985,8 +1119,9 @@ frequency falls by about 2.4 % for each fF added to every node.
 -----------------------------------------
 
 The table gives the vco bench's frequency on the schematic core
-(``signoff sim signoff/qvco.toml vco --schematic`` at every corner, on the
-same cells) and on the extracted core (the sign-off run of Section 3). The converters, enable block and
+(``signoff sim signoff/qvco.toml vco --schematic -j 4 --out
+build/schematic`` at every corner, on commit 2bc2d92) and on the extracted
+core (the sign-off run of Section 3). The converters, enable block and
 prescaler are schematics in both.
 
 .. list-table::
@@ -997,48 +1132,50 @@ prescaler are schematics in both.
      - Extracted, 20 / 200 uA (GHz)
      - Extracted against schematic, 20 / 200 uA (%)
    * - tt
-     - 0.2279 / 1.7744
-     - 0.1887 / 1.4298
-     - -17.2 / -19.4
+     - 0.2322 / 1.7595
+     - 0.1920 / 1.4210
+     - -17.3 / -19.2
    * - ss_cold
-     - 0.1757 / 1.5166
-     - 0.1457 / 1.1970
-     - -17.1 / -21.1
+     - 0.1787 / 1.5113
+     - 0.1477 / 1.1929
+     - -17.3 / -21.1
    * - ss_hot
-     - 0.2805 / 1.8309
-     - 0.2282 / 1.4633
-     - -18.6 / -20.1
+     - 0.2853 / 1.8147
+     - 0.2320 / 1.4533
+     - -18.7 / -19.9
    * - ff_cold
-     - 0.2819 / 1.7646
-     - 0.2397 / 1.4433
-     - -15.0 / -18.2
+     - 0.2774 / 1.7607
+     - 0.2385 / 1.4371
+     - -14.0 / -18.4
    * - ff_hot
-     - 0.3648 / 2.3198
-     - 0.2976 / 1.8697
-     - -18.4 / -19.4
+     - 0.3669 / 2.3045
+     - 0.3004 / 1.8633
+     - -18.1 / -19.1
 
-The core's wiring costs 15 to 21 % of the frequency, because a schematic
+The core's wiring costs 14 to 21 % of the frequency, because a schematic
 core carries none of it (7.43 to 7.46 fF per ring node, 30.2 fF on vbp and
-23.2 fF on vbn in the extraction). Every figure in these notes taken from a
-``--schematic`` run, and bias_op's balanced gain, is therefore optimistic
-and is labelled as a schematic figure. The 200 uA row keeps
-20 % of margin at ss_cold on the extracted core (1.197 GHz against 1.0 GHz),
-and the 20 uA row 40 % at ff_hot (0.298 GHz against 0.5 GHz), so the tail
-current per tuning current was left as it is.
+23.2 fF on vbn in the extraction, Section 6.1, unchanged since the core was
+not redrawn). Every figure in these notes taken from a ``--schematic`` run,
+and bias_op's balanced gain, is therefore optimistic and is labelled as a
+schematic figure. The 200 uA row keeps 19 % of margin at ss_cold on the
+extracted core (1.193 GHz against 1.0 GHz, and 8 % above the plan's
+1.10 GHz), and the 20 uA row 40 % at ff_hot (0.300 GHz against 0.5 GHz), so
+the tail current per tuning current was left as it is.
 
 7 Crossings
 ===========
 
 ``make crossings`` ran each block's shortest bench once at four corners
 outside the specification's five (``benches/crossings.toml``, run folder
-``build/crossings``, on commit 01eac67 with the restart path): ss at -40 C
-and 1.62 V with typical passives, ff at 110 C and the low supply of 1.62 V,
-ss at -40 C and 1.62 V with resistors and capacitors low, and ff at 110 C
-and 1.98 V with resistors and capacitors high. It simulated the extracted
-core with the other blocks as schematics. Every row held at the
-specification's limits, and the vco bench read no restart pulse at any of
-them, so no case was added to ``signoff/qvco.toml``. Duty is the range over
-the four phases at 1 GHz, with no mismatch.
+``build/crossings``, on commit 2bc2d92 with the converter of entry 1.34,
+6.5 minutes on 4 cores, 25 CPU-min): ss at -40 C and 1.62 V with typical
+passives, ff at 110 C and the low supply of 1.62 V, ss at -40 C and 1.62 V
+with resistors and capacitors low, and ff at 110 C and 1.98 V with
+resistors and capacitors high. It simulated the extracted core with the
+other blocks as schematics. Every row held at the specification's limits,
+and the vco bench read no restart pulse at any of them, so no case was
+added to ``signoff/qvco.toml``. Duty is the range over the four phases at
+1 GHz, with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1051,40 +1188,44 @@ the four phases at 1 GHz, with no mismatch.
      - Bias settling, 20 / 200 uA (us)
      - Prescaler ratio
    * - ss, -40 C, 1.62 V, typical RC
-     - 0.153 / 1.201
-     - 23.90 / 6.68
-     - 49.17 to 49.29
+     - 0.155 / 1.197
+     - 15.72 / 5.47
+     - 51.35 to 51.48
      - 87.4 / 84.1
      - 0.018 / 0.011
      - 16
    * - ff, 110 C, 1.62 V
-     - 0.282 / 1.813
-     - 4.63 / 1.82
-     - 52.62 to 52.67
+     - 0.284 / 1.796
+     - 4.21 / 1.80
+     - 49.33 to 49.36
      - 87.3 / 89.8
      - 0.021 / 0.011
      - 16
    * - ss, -40 C, 1.62 V, RC low
-     - 0.161 / 1.204
-     - 23.44 / 6.66
-     - 49.13 to 49.25
+     - 0.162 / 1.200
+     - 15.92 / 5.45
+     - 51.38 to 51.52
      - 86.6 / 82.8
      - 0.018 / 0.011
      - 16
    * - ff, 110 C, 1.98 V, RC high
-     - 0.283 / 1.832
-     - 7.33 / 1.52
-     - 49.70 to 49.74
+     - 0.286 / 1.826
+     - 3.69 / 1.01
+     - 48.59 to 48.62
      - 87.7 / 87.9
      - 0.022 / 0.011
      - 16
 
 Every divide ratio of the vco bench read 16. The common-mode band of the
-start-up measure reached 14.60 mV at ff, 110 C, 1.62 V, 20 uA, against the
-15 mV that it allows, as it did (14.64 mV) in the run before the restart
-path. The disabled bench read every phase below 0.1 mV, no ckdiv edge, and
-29.6 to 356.8 uA left below six tuning currents plus 20 uA. At 110 C its
-converter_ua reads -3.7 to -7.7 uA, because the PMOS drain probes then
+start-up measure reached 14.47 mV at ff, 110 C, 1.98 V, RC high, 20 uA,
+against the 15 mV that it allows (14.60 mV at ff, 110 C, 1.62 V with the
+converter of entry 1.12, 10.75 mV there now). Start-up at 20 uA at the ss
+crossings fell from 23.4 to 23.9 ns with the converter of entry 1.12 to
+15.7 to 15.9 ns. The ring is unchanged, so the difference lies in how
+soon the converters give full-swing phases from a growing ring; it was not
+traced further. The disabled bench read every phase below 0.1 mV, no ckdiv edge,
+and 29.8 to 356.8 uA left below six tuning currents plus 20 uA. At 110 C
+its converter_ua reads -1.4 to -2.7 uA, because the PMOS drain probes then
 carry the drain junctions' leakage from the n-well, so that figure is only
 a guide and the current bound is read at the supply.
 
@@ -1095,10 +1236,11 @@ a guide and the current bound is read at the supply.
 at tt (``signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples 200
 -j 8``, extracted core, converters schematic), then ``python3 -m
 measure.mismatch build/mismatch/spec/vco_1ghz``. Each sample searches its own
-tuning current for 1 GHz. The table gives the run on commit 01eac67, with
-the restart path, and beside it the run before the restart path (commit
-77c6ff8). The enable block's new devices change the order of the draws, so
-the two runs are different samples of the same distribution.
+tuning current for 1 GHz. The table gives the run on commit 2bc2d92, with
+the converter of entry 1.34 (32 minutes on 8 cores, 252 CPU-min), and beside
+it the run of the converter of entry 1.12 on commit 01eac67. The seeds are
+the same, but the converters' devices differ, so the draws fall on other
+devices and the two runs are different samples of the same ring.
 
 .. list-table::
    :header-rows: 1
@@ -1108,48 +1250,52 @@ the two runs are different samples of the same distribution.
      - Standard deviation
      - Worst
      - Within the limit
-     - Before the restart path
+     - Converter of entry 1.12
    * - Quadrature error, worst adjacent spacing (deg)
-     - 4.06
-     - 1.78
-     - 9.28
-     - 140 of 200 at most 5 deg
-     - mean 4.19, sigma 1.73, worst 10.29, 143 of 200
+     - 3.37
+     - 1.33
+     - 8.42
+     - 178 of 200 at most 5 deg
+     - mean 4.06, sigma 1.78, worst 9.28, 140 of 200
    * - Duty, each phase (%)
-     - 50.74
-     - 0.86
-     - 53.43
+     - 49.60
+     - 0.82
+     - 46.83
      - 200 of 200 within 45 to 55 %
-     - mean 50.80, sigma 0.91, worst 53.86, 200 of 200
+     - mean 50.74, sigma 0.86, worst 53.43, 200 of 200
    * - Spacing ck0 to ck90 (deg)
-     - 89.40
-     - 2.87
+     - 89.84
+     - 2.26
      -
      -
-     - sigma 3.12
+     - sigma 2.87
    * - Spacing ck90 to ck180 (deg)
-     - 90.58
-     - 2.92
+     - 90.38
+     - 2.30
+     -
+     -
+     - sigma 2.92
+   * - Spacing ck180 to ck270 (deg)
+     - 89.48
+     - 2.39
+     -
+     -
+     - sigma 2.71
+   * - Spacing ck270 to ck0 (deg)
+     - 90.29
+     - 2.26
      -
      -
      - sigma 2.80
-   * - Spacing ck180 to ck270 (deg)
-     - 89.16
-     - 2.71
-     -
-     -
-     - sigma 2.77
-   * - Spacing ck270 to ck0 (deg)
-     - 90.87
-     - 2.80
-     -
-     -
-     - sigma 2.89
 
-Each adjacent spacing has 2.7 to 2.9 deg of standard deviation against the
-budget of 1.2 deg, so the quadrature row is far from met (entry 1.13), and
-the phase sense inverters of the restart path moved none of these figures
-beyond the spread between the two runs. The first reading of the earlier
-run failed five samples, because the measure named the converged run's
-folder by rounding the logged tuning current (to 0.001 uA) a second time.
-It now takes the nearest folder within 0.01 uA, and a test holds that case.
+Each adjacent spacing has 2.26 to 2.39 deg of standard deviation, against
+the plan's design target of 1.2 deg, which is not met. The quadrature row
+(ten fixed seeds, Section 3) is met, and 22 of these 200 samples read more
+than 5 deg, so about one die in nine would miss the limit untrimmed. The
+split of the same run (Section 4) puts 1.42 to 1.51 deg of it in the ring
+and 1.86 to 2.06 deg in the converters.
+
+The first reading of an earlier run failed five samples, because the
+measure named the converged run's folder by rounding the logged tuning
+current (to 0.001 uA) a second time. It now takes the nearest folder within
+0.01 uA, and a test holds that case.

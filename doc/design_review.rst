@@ -239,6 +239,28 @@ repository and runs in CI, unless the table says that it is not built yet.
      - Fault half_width_diode (own row model_tail_gain, 1.7 to 2.3, on the
        bias bench model_blocks at every corner).
 
+   * - F1
+     - The converter decided at unity gain: its first stage followed the
+       ring node at about 7 mV/ps against the node's 6.6 mV/ps, so its
+       20 mV of input-referred offset became about 3 ps an edge. About
+       1.7 deg rms of each spacing lay in the converter and 1.7 deg in the
+       ring's 10/0.15 um PMOS loads. One of ten sign-off samples read
+       9.13 deg, and 200 samples 2.7 to 2.9 deg of sigma a spacing.
+     - Serious
+     - A converter that amplifies before it decides: a first stage with
+       cross-coupled loads at 0.85 of its diodes (gain about 2, no
+       hysteresis), then current-mirror comparators sized for matching, each
+       phase rising on its comparator's direct edge (design notes, entry
+       1.34, four attempts). A gain of 4 was not reached within the stage's
+       headroom. The ring loads were not changed: the sizes tried stopped
+       the ring, and wider loads at L = 0.15 um did not lower the ring's
+       share beyond the spread of ten samples (entry 1.35). The plan's
+       target of 1.2 deg of spacing sigma is not met (design notes,
+       Section 8).
+     - Row quadrature (bench vco_1ghz, ten fixed-seed samples at tt) and
+       row duty at every corner; ``make mismatch`` (200 samples) with its
+       split into ring and converter parts, design notes Section 8, outside
+       CI.
    * - F2
      - The model's delay constants were fitted to the oscillation of the
        ring that model_fit compares with, so the row tested interpolation
@@ -289,6 +311,19 @@ repository and runs in CI, unless the table says that it is not built yet.
      - The run length follows the tuning current: 52 ring cycles at
        5.5 GHz/mA after 10 to 15 ns of start-up (entry 1.32).
      - Own row function_mid (110 uA, every corner).
+   * - P1
+     - Ring loads of larger area (diodes 14/0.2 um, Vbp devices 20/0.3 um)
+       add about 13 fF to a ring node of about 42 fF, so f(200 uA) at
+       ss_cold falls to about 0.91 GHz at the present tail gain, below the
+       1.0 GHz row, and 1.10 GHz would need a tail gain outside the own row.
+     - Serious
+     - The load change was not taken (design notes, entry 1.35): with the
+       Vbp devices at 0.3 um the ring stopped, since such a device carries
+       1.6 to 7 % of a 0.15 um one's current at equal Vsg. The core, its
+       drawing and the tail gain are unchanged, and f(200 uA) at ss_cold
+       keeps its margin.
+     - Rows freq_200u (bench vco, every corner), core_freq_200u
+       (signoff/core.toml) and own row model_tail_gain.
    * - M1
      - prescaler_load drove the prescaler and its dummy from ideal pulse
        sources.
