@@ -360,15 +360,15 @@ gives the sign-off run's figures.
    * - Item
      - Result
    * - Setup slack, slow / fast
-     - 1.379 / 3.997 ns
+     - 1.073 / 3.846 ns
    * - Hold slack, slow / fast
-     - 0.179 / 0.147 ns
+     - 0.148 / 0.133 ns
    * - Routing DRC errors, antenna nets
      - 0, 0
    * - Slew and capacitance violations
      - 0, 0
    * - Size
-     - 396 cells after synthesis, die 110 by 110 um
+     - 431 cells after synthesis, die 110 by 110 um
 
 5 Real-number model
 ===================
@@ -444,16 +444,22 @@ is given below.
      - 0.92
      - mV
    * - C_NODE
-     - 41.2
+     - 40.9
      - fF
    * - K_DELAY
-     - 6.57
+     - 6.47
      - 
    * - K_SLOPE
-     - -0.097
+     - 0.066
      - per GHz
    * - T_START
-     - 2.88
+     - 4.77
+     - ns
+   * - T_RESTART
+     - 57.3
+     - ns
+   * - T_PULSE
+     - 3.10
      - ns
 
 model_fit runs the model itself in Icarus at 20, 110 and 200 uA, reads its
@@ -469,25 +475,25 @@ run's figures.
      - Extracted core, 20 / 110 / 200 uA (GHz)
      - Worst error (%)
    * - tt
-     - 0.1845 / 0.8538 / 1.4252
-     - 0.1887 / 0.8537 / 1.4298
-     - 2.23
+     - 0.1879 / 0.8550 / 1.4072
+     - 0.1920 / 0.8522 / 1.4210
+     - 2.17
    * - ss_cold
-     - 0.1458 / 0.7179 / 1.2436
-     - 0.1456 / 0.7274 / 1.1970
-     - 3.90
+     - 0.1501 / 0.7268 / 1.2385
+     - 0.1477 / 0.7258 / 1.1932
+     - 3.80
    * - ss_hot
-     - 0.2239 / 0.9284 / 1.4712
-     - 0.2282 / 0.9286 / 1.4637
-     - 1.85
+     - 0.2283 / 0.9305 / 1.4571
+     - 0.2320 / 0.9238 / 1.4537
+     - 1.57
    * - ff_cold
-     - 0.2377 / 0.9409 / 1.4017
-     - 0.2397 / 0.9325 / 1.4436
-     - 2.90
+     - 0.2285 / 0.9268 / 1.3931
+     - 0.2385 / 0.9468 / 1.4374
+     - 4.21
    * - ff_hot
-     - 0.2894 / 1.1732 / 1.8433
-     - 0.2976 / 1.1670 / 1.8697
-     - 2.76
+     - 0.2873 / 1.1614 / 1.8213
+     - 0.3004 / 1.1649 / 1.8628
+     - 4.37
 
 The tuning curve below draws the model at the five corners as lines and
 the extracted core's three points of each corner as markers (``make plots``,
@@ -537,15 +543,16 @@ model are SystemVerilog.
 =================
 
 The characteristics below are from the sign-off run that CI made on a clean
-clone of commit 01eac67 (``.ci/run``, which runs ``signoff run
+clone of commit c364da1 (``.ci/run``, which runs ``signoff run
 signoff/qvco.toml``), whose circuits, benches and configurations are those
 of this datasheet. It covers tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
 -40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures
 come from the extracted core, with the converters, enable block and
 prescaler as schematics with estimated wire loads. signoff labels them
-"schematic" because those blocks have no layout. The model's figures come
-from the model in Icarus, and the counter's from logic simulation and the
-routed netlist.
+"schematic" because those blocks have no layout. The 200-sample rows come
+from ``make mismatch`` on commit 2bc2d92, whose circuits are those of
+c364da1 (design notes, Section 8). The model's figures come from the model
+in Icarus, and the counter's from logic simulation and the routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -558,24 +565,24 @@ routed netlist.
      - Unit
    * - Frequency
      - itune = 20 uA
-     - 0.146
-     - 0.189
-     - 0.298
+     - 0.148
+     - 0.192
+     - 0.300
      - GHz
    * - Frequency
      - itune = 200 uA
-     - 1.197
-     - 1.430
-     - 1.870
+     - 1.193
+     - 1.421
+     - 1.863
      - GHz
    * - Tuning current for 1 GHz
      - 
-     - 90.8
-     - 131.7
-     - 159.7
+     - 91.0
+     - 132.4
+     - 159.9
      - uA
    * - Divide ratio, ckdiv
-     - 20 and 200 uA
+     - 20, 110 and 200 uA
      - 16.00
      - 16.00
      - 16.00
@@ -583,32 +590,32 @@ routed netlist.
    * - Start-up from enable
      - 20 / 200 uA
      - 
-     - 9.7 / 2.0
-     - 24.4 / 6.7
+     - 9.4 / 2.0
+     - 18.7 / 5.5
      - ns
    * - Start-up after en low for 20 ns
      - 200 uA
      - 
-     - 1.97
-     - 6.65
+     - 1.95
+     - 5.43
      - ns
    * - Steady quadrature after a 100 ns supply ramp, en high
      - 20 uA
      - 
-     - 8.8
-     - 17.7
+     - 11.9
+     - 17.0
      - ns
    * - Steady quadrature after a tuning step, en high
      - 200 to 20 / 20 to 200 uA
      - 
-     - 17.1 / 5.3
-     - 41.2 / 8.7
+     - 17.9 / 5.0
+     - 37.6 / 7.4
      - ns
    * - Steady quadrature after the tuning current returns
      - 200 ns absent, then 20 uA
      - 
-     - 20.6
-     - 34.3
+     - 20.0
+     - 29.4
      - ns
    * - Restart pulses in a normal run
      - vco and reenable benches
@@ -618,38 +625,56 @@ routed netlist.
      - 
    * - Duty cycle
      - 1 GHz
-     - 48.94
-     - 50.7
-     - 50.74
+     - 48.65
+     - 49.6
+     - 51.45
+     - %
+   * - Duty cycle, 200 mismatch samples
+     - 1 GHz, tt
+     - 46.83
+     - 49.60 (sigma 0.82)
+     - 
      - %
    * - Quadrature error, nominal
      - 1 GHz
      - 
-     - 0.69
-     - 0.71
+     - 0.45
+     - 0.62
      - deg
    * - Quadrature error, 10 mismatch samples
      - 1 GHz, tt
-     - 1.39
+     - 1.55
      - 
-     - 9.13
+     - 4.92
+     - deg
+   * - Quadrature error, 200 mismatch samples
+     - 1 GHz, tt; 178 of 200 at most 5 deg
+     - 
+     - 3.37 (sigma 1.33)
+     - 8.42
+     - deg
+   * - Spacing sigma, each adjacent pair, 200 samples
+     - 1 GHz, tt; design target 1.2 deg, not met
+     - 2.26
+     - 
+     - 2.39
      - deg
    * - Supply sensitivity
      - 800 MHz, 100 mV step
      - 
-     - 0.03
-     - 0.86
+     - 0.19
+     - 1.02
      - %
    * - Power
      - 1 GHz
      - 
-     - 6.18
+     - 7.11
      - 
      - mW
    * - Headroom of the supply current below six tuning currents plus 20 uA,
        en low
      - 20 / 200 uA
-     - 29.6 / 251
+     - 29.8 / 251
      - 56.4 / 332
      - 
      - uA
@@ -674,13 +699,13 @@ routed netlist.
    * - Model against extracted core
      - 20, 110, 200 uA
      - 
-     - 2.23
-     - 3.90
+     - 2.17
+     - 4.37
      - %
    * - Counter against the model's count
      - counter_tb, typical set
      - 
-     - 0.81
+     - 0.62
      - 
      - counts
    * - Phase noise at 1 MHz, estimate from .noise
@@ -690,11 +715,17 @@ routed netlist.
      - 
      - dBc/Hz
 
-The quadrature figure misses its limit of 5 degrees in one sample of ten and
-stays open in ``signoff/pending``. The 200-sample mismatch run and the
-crossed corners are kept in the design notes (Sections 7 and 8). The curves
-below come from the same run (``make plots``). The four phases at 1 GHz, tt,
-are shown over the last 3 ns of the converged run of the tuning search.
+Every row of the specification is met in the sign-off run. The quadrature
+row's ten fixed-seed samples all lie within 5 degrees, the worst with
+0.08 deg to spare. Over 200 samples 22 exceed 5 deg, so about one die in
+nine would miss the limit untrimmed, and each adjacent spacing's sigma of
+2.26 to 2.39 deg is above the plan's design target of 1.2 deg, which is not
+met: the ring's own crossings carry 1.42 to 1.51 deg of it and the
+converters 1.86 to 2.06 deg (design notes, Sections 4 and 8, entries 1.34
+and 1.35). The crossed corners are kept in the design notes (Section 7).
+The curves below come from the same run (``make plots``). The four phases
+at 1 GHz, tt, are shown over the last 3 ns of the converged run of the
+tuning search.
 
 .. image:: qvco_phases.png
    :alt: four phases at 1 GHz
@@ -726,7 +757,7 @@ below from the GDS.
    :alt: qvco_core layout
 
 signoff/core.toml judges the drawn core alone. The table below gives its
-results from the sign-off run of that configuration.
+results from the sign-off run of that configuration in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -743,8 +774,8 @@ results from the sign-off run of that configuration.
      - 1866 um2
    * - Ring frequency at 200 uA, converter loads (core_freq_200u, at least
        1.0 GHz)
-     - 1.197 GHz at ss_cold, 1.430 at tt, 1.463 at ss_hot, 1.443 at
-       ff_cold, 1.870 at ff_hot
+     - 1.193 GHz at ss_cold, 1.421 at tt, 1.453 at ss_hot, 1.437 at
+       ff_cold, 1.863 at ff_hot
    * - Planted layout fault tail_source_open (a tail source left off the
        vss rail)
      - caught by LVS
@@ -752,7 +783,7 @@ results from the sign-off run of that configuration.
 The extraction is capacitance only. Each ring node carries 7.43 to 7.46 fF of
 the core's own wiring, against a design budget of 5 fF (design notes,
 Section 6). With its converter and the estimated top-level wire a node
-totals 39.7 to 42.9 fF at tt (model bias bench), within the plan's 55 fF.
+totals 39.1 to 42.9 fF at tt (model bias bench), within the plan's 55 fF.
 
 9 Verification
 ==============
@@ -827,8 +858,8 @@ pin.
      - The fit, the model in Icarus and the whole VCO at 20, 110 and 200 uA
      - error_pct, param_diff_pct (tt), every parameter, each frequency
    * - counter_tb (no corners)
-     - The counter around the model's typical set in Icarus, 28
-       measurements and 173 checks
+     - The counter around the model's typical set in Icarus, 29
+       measurements and 179 checks
      - failures, count_error
    * - counter_reset (no corners)
      - The counter from reset, every input driven, outputs sampled for x

@@ -328,8 +328,8 @@ ff_hot.
   now contacted by one 1 um met4 strap, and vbn to vss fell to 14.4 fF.
 - The tail nodes carry unequal wiring (tail0 4.94, tail1 4.32, tail2 7.19,
   tail3 6.24 fF), because the bottom plates of the tail capacitors add their
-  own met3 capacitance to tail2 and tail3. This is open and has not been
-  measured against the quadrature.
+  own met3 capacitance to tail2 and tail3. Entry 1.29 measures its effect
+  on the quadrature.
 - Two trials broke LVS (a via pad of a riser touching the vss row, and the
   dummies' grounded inputs losing their path to vss without shield row 0).
   Neither reached the script.
@@ -372,9 +372,10 @@ taken.
 
 Fix: none. The extracted core still meets the frequency rows (Section 6).
 The plan's target for a whole ring node is 55 fF with its wiring, and the
-model's bias bench reads 39.7 to 42.9 fF at tt on the extracted core
+model's bias bench reads 39.1 to 42.9 fF at tt on the extracted core
 (``model_blocks``, an AC probe of one node with its converter, estimated
-top-level wire and the core's extracted wiring), so only the 5 fF share set
+top-level wire and the core's extracted wiring, with the converter of
+entry 1.34), so only the 5 fF share set
 for the core's own wiring is exceeded. That share is a design budget, not a
 row of the specification, and is kept here.
 
@@ -523,9 +524,11 @@ Fix: none. Its effect was measured. The nominal quadrature error at 1 GHz,
 tt, with no mismatch is 0.31 deg on the schematic core (``signoff sim
 signoff/qvco.toml vco_1ghz --corner tt --schematic``, run before the restart
 path was added) and 0.70 deg on the extracted core in the sign-off run of
-that time (0.69 deg in the run of Section 3). The drawn core's wiring, the
-tail imbalance included, so adds about 0.4 deg of systematic error, against
-the 5 deg limit and the 2.8 to 3.1 deg of mismatch sigma of Section 8.
+that time (0.69 deg in the sign-off run of commit 01eac67, and 0.45 deg
+with the converter of entry 1.34 in the run of Section 3). The drawn core's
+wiring, the tail imbalance included, so adds about 0.4 deg of systematic
+error, against the 5 deg limit and the 2.26 to 2.39 deg of spacing sigma of
+Section 8.
 
 1.30 No run needed the start-up kick
 ------------------------------------
@@ -562,8 +565,9 @@ through the reset spent them inside the window.
 Fix: the ckdiv side takes rst_n directly. rst_n always rises while the
 window is closed and while that side's flops hold zero, so no flop can
 change on the first edge after the release and no synchroniser is needed.
-``make counter`` reads 0 failures in 179 checks and a count error of 0.81,
-and ``make flow`` reads 1.073 ns of setup and 0.133 ns of hold slack.
+``make counter`` read 0 failures in 179 checks and a count error of 0.81
+(0.62 with the typical set of the converter of entry 1.34), and
+``make flow`` reads 1.073 ns of setup and 0.133 ns of hold slack.
 
 1.32 vco bench too short at mid tuning
 --------------------------------------
@@ -728,13 +732,20 @@ on both decks). The restart runs take 110 to 170 s each and model_fit about
 105 s a corner. The whole of ``.ci/run`` on a clean clone of commit 01eac67
 took 16 minutes on 8 cores with nothing else running: the VCO's rows 14
 minutes (857 s), its three planted faults 50 s, and the core's sign-off
-about 1 minute.
+about 1 minute. With the converter of entry 1.34, one whole-VCO run of the
+vco_1ghz bench's ten samples at tt took 14.4 CPU-min, and ``.ci/run`` on a
+clean clone of commit c364da1 with an empty HOME took 19.7 minutes on 8
+cores and 140.1 CPU-min of user time (8407 s, against a budget of 150): the
+VCO's rows 17.2 minutes (1034 s), its three planted faults 69 s, and the
+core's sign-off about 1 minute. Spread over 2 cores that is about 70
+minutes if the runs keep both busy, inside CI's 120 (estimated, not run
+on such a machine).
 
 3 Corner runs
 =============
 
 The tables below are from the sign-off run that CI made on a clean clone of
-commit 01eac67 (``.ci/run``, which runs ``signoff run signoff/qvco.toml``),
+commit c364da1 (``.ci/run``, which runs ``signoff run signoff/qvco.toml``),
 on the extracted core with the other blocks as schematics. signoff's tables
 label these figures "schematic", because the converters, enable block and
 prescaler have no layout. The first table holds the vco bench at both
@@ -752,38 +763,39 @@ share of the swing (row low_level, within +/- 10 %).
      - fall_residual, 20 / 200 uA (%)
      - Re-enable, 200 uA (ns)
    * - tt
-     - 0.1887 / 1.4298
-     - 9.74 / 1.98
-     - 3.87 / 5.97
-     - -6.15 / -1.23
-     - 1.97
+     - 0.1920 / 1.4210
+     - 9.38 / 1.96
+     - 2.49 / 1.32
+     - -6.17 / -1.64
+     - 1.95
    * - ss_cold
-     - 0.1457 / 1.1970
-     - 24.37 / 6.69
-     - 6.91 / 10.47
-     - -5.06 / -1.60
-     - 6.65
+     - 0.1477 / 1.1929
+     - 15.46 / 5.49
+     - 7.83 / 5.51
+     - -5.01 / -1.68
+     - 5.43
    * - ss_hot
-     - 0.2282 / 1.4633
-     - 4.93 / 2.32
-     - 6.28 / 3.37
-     - -7.67 / 4.18
-     - 2.31
+     - 0.2320 / 1.4533
+     - 4.66 / 1.60
+     - 3.23 / 9.95
+     - -7.65 / 3.73
+     - 1.59
    * - ff_cold
-     - 0.2397 / 1.4433
-     - 20.64 / 1.79
-     - 10.86 / 3.12
-     - 8.64 / 0.12
-     - 1.79
+     - 0.2385 / 1.4371
+     - 18.72 / 1.75
+     - 7.29 / 0.70
+     - 7.14 / -0.24
+     - 1.75
    * - ff_hot
-     - 0.2976 / 1.8697
-     - 7.23 / 1.51
-     - 2.90 / 1.69
-     - -3.06 / 5.04
-     - 1.50
+     - 0.3004 / 1.8633
+     - 3.81 / 1.01
+     - 5.30 / 5.25
+     - -3.71 / 4.58
+     - 1.00
 
-Every divide ratio read 16.00. The second table holds the 1 GHz and
-800 MHz benches with no mismatch, and the replica loop.
+Every divide ratio read 16.00, at 110 uA (row function_mid) too, where the
+ring ran at 0.726 (ss_cold) to 1.165 GHz (ff_hot). The second table holds
+the 1 GHz and 800 MHz benches with no mismatch, and the replica loop.
 
 .. list-table::
    :header-rows: 1
@@ -796,52 +808,52 @@ Every divide ratio read 16.00. The second table holds the 1 GHz and
      - Supply step shift (%)
      - Phase margin, 20 / 200 uA (deg)
    * - tt
-     - 131.7
-     - 50.67 to 50.74
-     - 0.69
-     - 6.18
-     - 0.03 (down), 0.01 (up)
+     - 132.4
+     - 49.59 to 49.62
+     - 0.45
+     - 7.11
+     - 0.19 (down), 0.22 (up)
      - 85.5 / 85.3
    * - ss_cold
-     - 159.7
-     - 49.21 to 49.33
-     - 0.71
-     - 5.11
-     - 0.77
+     - 159.9
+     - 51.32 to 51.45
+     - 0.62
+     - 5.65
+     - 0.78
      - 87.9 / 85.2
    * - ss_hot
-     - 120.8
-     - 49.41 to 49.48
-     - 0.61
-     - 4.91
-     - 0.09
+     - 121.7
+     - 49.62 to 49.68
+     - 0.43
+     - 5.58
+     - 0.19
      - 83.9 / 87.2
    * - ff_cold
-     - 121.3
-     - 49.94 to 49.99
-     - 0.53
-     - 6.98
-     - 0.86
+     - 119.1
+     - 50.29 to 50.33
+     - 0.36
+     - 7.19
+     - 1.02
      - 88.6 / 87.0
    * - ff_hot
-     - 90.8
-     - 48.94 to 48.97
-     - 0.39
-     - 7.37
-     - 0.57
+     - 91.0
+     - 48.65 to 48.68
+     - 0.33
+     - 7.53
+     - 0.54
      - 86.1 / 86.0
 
-Ten fixed-seed mismatch samples at 1 GHz, tt, read 2.55, 3.13, 1.39, 9.13,
-4.84, 3.48, 3.13, 2.09, 3.30 and 1.69 deg of worst adjacent-phase error, so
-one of ten misses the 5 deg limit (entry 1.13). The enable block's new
-devices change the order of the mismatch draws, so these are not the same
-samples as in the run before the restart path. The disabled bench read
-every phase below 0.1 mV, no ckdiv edge and 29.6 (ff_hot, 20 uA) to
-462.0 uA (ff_cold, 200 uA) below six tuning currents plus 20 uA. The
-restart path adds about 0.5 uA of leakage there. Bias settling after the
-supply ramp took at most 0.022 us, and the balanced-point gain (bias_op, on
-the core's cell schematics) was 2.99 at ff_hot to 7.92 at ss_cold. The
-phase-noise estimate at tt reads -89.06 dBc/Hz at 1 MHz.
+Ten fixed-seed mismatch samples at 1 GHz, tt, read 4.83, 3.22, 1.65, 4.37,
+4.85, 4.92, 1.79, 2.98, 1.55 and 1.96 deg of worst adjacent-phase error, all
+ten within the 5 deg limit, the worst with 0.08 deg to spare (entry 1.34).
+The converter of entry 1.34 has other devices than that of entry 1.12, so
+these are not the same draws as the run of commit 01eac67 (1.39 to
+9.13 deg). The disabled bench read every phase below 0.1 mV, no ckdiv edge
+and 29.8 (ff_hot, 20 uA) to 462.0 uA (ff_cold, 200 uA) below six tuning
+currents plus 20 uA. Bias settling after the supply ramp took at most
+0.022 us, and the balanced-point gain (bias_op, on the core's cell
+schematics) was 2.99 at ff_hot to 7.92 at ss_cold. The phase-noise estimate
+at tt reads -89.09 dBc/Hz at 1 MHz.
 
 The restart benches of the same run give the time to steady quadrature with
 a settled common mode from each event, with en high throughout.
@@ -855,48 +867,49 @@ a settled common mode from each event, with en high throughout.
      - Step 20 to 200 uA (ns)
      - Tuning current returns, 20 uA (ns)
    * - tt
-     - 8.83
-     - 17.08
-     - 5.31
-     - 20.58
+     - 11.94
+     - 17.91
+     - 5.00
+     - 19.96
    * - ss_cold
-     - 9.50
-     - 41.15
-     - 8.73
-     - 34.33
+     - 9.07
+     - 37.61
+     - 7.36
+     - 28.92
    * - ss_hot
-     - 8.53
-     - 17.14
-     - 5.71
-     - 24.35
+     - 7.71
+     - 13.89
+     - 5.35
+     - 23.08
    * - ff_cold
-     - 17.73
-     - 24.22
-     - 4.66
-     - 32.00
+     - 16.98
+     - 23.74
+     - 3.95
+     - 29.44
    * - ff_hot
-     - 9.50
-     - 14.53
-     - 5.30
-     - 21.68
+     - 8.88
+     - 14.87
+     - 5.15
+     - 21.81
 
 Every divide ratio after those events read 16.00, and no restart pulse came
 in the vco or reenable runs. The ring never stopped after the down step at
 any corner, so the restart path fired only while the tuning current was
-absent. A scratch run at tt with en high from the operating point (the
-balanced state, no kick) started by itself in 3.1 ns with no restart, so no
-whole-VCO run here shows the restart kick starting a stopped ring. Its kick
-and pulse were shown on the enable block alone (entry 1.26).
+absent (twice at ff_cold). A scratch run at tt with en high from the
+operating point (the balanced state, no kick) started by itself in 3.1 ns
+with no restart, so no whole-VCO run here shows the restart kick starting a
+stopped ring. Its kick and pulse were shown on the enable block alone
+(entry 1.26).
 
-model_fit of the same run read the model within 2.23 % (tt), 3.90 %
-(ss_cold, 200 uA), 1.85 % (ss_hot), 2.90 % (ff_cold) and 2.76 % (ff_hot) of
-the extracted core at 20, 110 and 200 uA, and the fresh typical fit equal
-to the committed set. model_blocks read a tail current per tuning current of
-1.853 (ff_cold) to 1.932 (ss_cold) and a swing at 150 uA of 0.754 (ff_hot)
-to 1.145 V (ss_cold). The counter's bench read no failure in 173 checks and
-a worst count error of 0.81, the reset test no unknown output, and the
-stock flow 1.379 ns of setup slack (slow), 0.147 ns of hold slack (fast) and
-no violation.
+model_fit of the same run read the model within 2.17 % (tt), 3.80 %
+(ss_cold, 200 uA), 1.57 % (ss_hot), 4.21 % (ff_cold, 20 uA) and 4.37 %
+(ff_hot, 20 uA) of the extracted core at 20, 110 and 200 uA, and the fresh
+typical fit equal to the committed set. model_blocks read a tail current
+per tuning current of 1.853 (ff_cold) to 1.932 (ss_cold) and a swing at
+150 uA of 0.754 (ff_hot) to 1.145 V (ss_cold). The counter's bench read no
+failure in 179 checks and a worst count error of 0.62, the reset test no
+unknown output, and the stock flow 1.073 ns of setup slack, 0.133 ns of
+hold slack and no violation.
 
 The bias_op bench of the same run gives the saturation margin
 (magnitude of Vds less that of Vdsat) of each OTA and tail device and the delay cell's gain at
@@ -995,7 +1008,7 @@ The converter part of the four spacings read:
      - Converter part, sigma of each spacing (deg)
      - Worst quadrature error (deg)
    * - Every device
-     - 2.08 / 1.14 / 1.61 / 1.95
+     - 2.09 / 1.15 / 1.61 / 1.96
      - 4.92
    * - All but the first stage's loads
      - 1.61 / 0.82 / 1.25 / 1.53

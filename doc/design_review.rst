@@ -301,8 +301,8 @@ repository and runs in CI, unless the table says that it is not built yet.
        is closed and its flops hold zero, so no release can change a flop
        (entry 1.31).
      - counter_tb case reset_ring_stopped (count error 2.21 before the fix,
-       0.81 after), rows counter_bench and counter_count, and the flow's
-       slack rows.
+       0.81 after, 0.62 with the typical set of the present converter),
+       rows counter_bench and counter_count, and the flow's slack rows.
    * - F6
      - The vco bench stopped 55 ns after enable above 99 uA, which at a
        mid-range current at a slow corner held two ckdiv periods after
