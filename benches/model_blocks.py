@@ -121,6 +121,21 @@ def wiring_lines(wiring, rename: dict[str, str], prefix: str) -> list[str]:
 # Decks
 # ------------------------------------------------------------------------------
 
+def transient_lines(step: str, stop: float, saved: str) -> list[str]:
+    """A transient to stop, its saved vectors written to waves.txt, and the deck's end."""
+    return [
+        f".tran {step} {stop:.6e}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"wrdata waves.txt {saved}",
+        ".endc",
+        ".end",
+    ]
+
+
 def supply_lines(corner: bench.Corner, title: str, itune: float) -> list[str]:
     return [
         title,
@@ -246,15 +261,7 @@ def chain_deck(corner: bench.Corner, itune: float, period: float, swing: float,
     lines += [
         "",
         ".option trtol=1",
-        f".tran {step:.3e} {(SETTLE_CYCLES + MEASURED) * period:.6e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"wrdata waves.txt {saved}",
-        ".endc",
-        ".end",
+        *transient_lines(f"{step:.3e}", (SETTLE_CYCLES + MEASURED) * period, saved),
     ]
     return "\n".join(lines) + "\n"
 
@@ -299,15 +306,7 @@ def start_deck(corner: bench.Corner, itune: float, wiring, tails) -> str:
         *wire_lines({"vbn": "vbn", "vbn_ring": "vbn_ring", "itune": "vbp",
                      "kick": "kick", "enb": "enb", "en": "en"}),
         "",
-        f".tran 50p {START_STOP:.6e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "wrdata waves.txt v(en) v(vbn_ring)",
-        ".endc",
-        ".end",
+        *transient_lines("50p", START_STOP, "v(en) v(vbn_ring)"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -348,15 +347,7 @@ def restart_deck(corner: bench.Corner) -> str:
         *wire_lines({"vbn_ring": "vbn_ring", "kick": "kick", "enb": "enb",
                      "restarted": "restarted"}),
         "",
-        f".tran 50p {RESTART_STOP:.6e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "wrdata waves.txt v(ck0) v(restarted) v(kick)",
-        ".endc",
-        ".end",
+        *transient_lines("50p", RESTART_STOP, "v(ck0) v(restarted) v(kick)"),
     ]
     return "\n".join(lines) + "\n"
 

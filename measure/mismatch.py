@@ -50,6 +50,18 @@ def printed_figures(log: Path) -> dict[str, list[float]]:
     return figures
 
 
+def mean_spacings_deg(rises: list[np.ndarray], cycles: int,
+                      reference: str, follower: str) -> np.ndarray:
+    """Mean adjacent spacings of four rising-edge lists over the last cycles
+    of the first, which is named reference; follower names the others."""
+    if len(rises[0]) < cycles + 1:
+        raise WaveformError(f"{reference} has too few cycles")
+    spacings = waveform.phase_spacings_deg(rises, rises[0][-cycles - 1:-1], rises[0][-cycles:])
+    if np.any(np.isnan(spacings)):
+        raise WaveformError(f"{follower} is missing after a {reference} rise")
+    return spacings.mean(axis=0)
+
+
 def ring_spacings_deg(table: dict, cycles: int = 8) -> np.ndarray:
     """Mean spacings of the ring's own crossings behind the four phases.
 
@@ -64,12 +76,7 @@ def ring_spacings_deg(table: dict, cycles: int = 8) -> np.ndarray:
              waveform.crossings(time, differential[1], 0.0),
              waveform.crossings(time, -differential[0], 0.0),
              waveform.crossings(time, -differential[1], 0.0)]
-    if len(rises[0]) < cycles + 1:
-        raise WaveformError("ring cell 0 has too few cycles")
-    spacings = waveform.phase_spacings_deg(rises, rises[0][-cycles - 1:-1], rises[0][-cycles:])
-    if np.any(np.isnan(spacings)):
-        raise WaveformError("a ring crossing is missing after a cell 0 rise")
-    return spacings.mean(axis=0)
+    return mean_spacings_deg(rises, cycles, "ring cell 0", "a ring crossing")
 
 
 def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
@@ -90,15 +97,15 @@ def read_sample(folder: Path, vdd: float, cycles: int = 8) -> dict:
     time = waveform.column(table, "time")
     rises = [waveform.crossings(time, waveform.column(table, name),
                                 waveform.MID_FRACTION * vdd) for name in PHASES]
-    if len(rises[0]) < cycles + 1:
-        raise WaveformError(f"{folder.name}: ck0 has too few cycles")
-    spacings = waveform.phase_spacings_deg(rises, rises[0][-cycles - 1:-1], rises[0][-cycles:])
-    if np.any(np.isnan(spacings)):
-        raise WaveformError(f"{folder.name}: a phase has no rise after a ck0 rise")
+    try:
+        spacing = mean_spacings_deg(rises, cycles, "ck0", "a phase's rise")
+        ring = ring_spacings_deg(table, cycles)
+    except WaveformError as error:
+        raise WaveformError(f"{folder.name}: {error}") from None
     return {"quadrature": figures["quadrature_error_deg"][0],
             "duty": figures["duty_pct"],
-            "spacing": spacings.mean(axis=0),
-            "ring": ring_spacings_deg(table, cycles)}
+            "spacing": spacing,
+            "ring": ring}
 
 
 def summary(samples: list[dict]) -> list[str]:

@@ -294,14 +294,14 @@ def restart_times(time: np.ndarray, clock: np.ndarray, flag: np.ndarray,
 # Extracted wiring of the ring
 # ------------------------------------------------------------------------------
 
-def core_capacitors(netlist: str | Path, cell: str = "qvco_core") -> list[tuple[str, str, float]]:
-    """Capacitors inside one subcircuit of a netlist, as (node, node, farads)."""
+def cell_statements(netlist: str | Path, cell: str = "qvco_core") -> list[list[str]]:
+    """The statements inside one subcircuit of a netlist, each as its words."""
     try:
         text = Path(netlist).read_text(errors="replace")
     except OSError as error:
         raise ModelError(f"cannot read {netlist}: {error.strerror}") from None
 
-    capacitors = []
+    statements = []
     inside = found = False
     for line in text.splitlines():
         words = line.split()
@@ -311,40 +311,33 @@ def core_capacitors(netlist: str | Path, cell: str = "qvco_core") -> list[tuple[
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
             found = found or inside
-            continue
-        if keyword.startswith(".ends"):
+        elif keyword.startswith(".ends"):
             inside = False
-            continue
-        if inside and keyword.startswith("c") and len(words) >= 4:
+        elif inside:
+            statements.append(words)
+    if not found:
+        raise ModelError(f"{netlist} holds no subcircuit {cell}")
+    return statements
+
+
+def core_capacitors(netlist: str | Path, cell: str = "qvco_core") -> list[tuple[str, str, float]]:
+    """Capacitors inside one subcircuit of a netlist, as (node, node, farads)."""
+    capacitors = []
+    for words in cell_statements(netlist, cell):
+        if words[0].lower().startswith("c") and len(words) >= 4:
             try:
                 value = float(words[3])
             except ValueError:
                 raise ModelError(f"{netlist}: capacitor value {words[3]!r}") from None
             capacitors.append((words[1], words[2], value))
-    if not found:
-        raise ModelError(f"{netlist} holds no subcircuit {cell}")
     return capacitors
 
 
 def tail_capacitors(netlist: str | Path, cell: str = "qvco_core") -> list[tuple[str, str, str]]:
     """The ring's tail capacitors in one subcircuit, as (tail, tail, sizes)."""
-    try:
-        text = Path(netlist).read_text(errors="replace")
-    except OSError as error:
-        raise ModelError(f"cannot read {netlist}: {error.strerror}") from None
-
     found = []
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword.startswith("x") and TAIL_CAPACITOR in words:
+    for words in cell_statements(netlist, cell):
+        if words[0].lower().startswith("x") and TAIL_CAPACITOR in words:
             position = words.index(TAIL_CAPACITOR)
             nets = words[1:position]
             tails = [TAIL_NODE.match(net) for net in nets]
