@@ -545,7 +545,9 @@ model are SystemVerilog.
 The characteristics below are from the sign-off run that CI made on a clean
 clone of commit c364da1 (``.ci/run``, which runs ``signoff run
 signoff/qvco.toml``), whose circuits, benches and configurations are those
-of this datasheet. It covers tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
+of this datasheet. A second CI run on a clean clone of 9629a6d, whose bench
+scripts write the same decks, read every figure the same. The run covers tt
+(1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
 -40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures
 come from the extracted core, with the converters, enable block and
 prescaler as schematics with estimated wire loads. signoff labels them

@@ -693,6 +693,13 @@ spacing sigma of 1.2 deg or less over 200 samples, is not met (Section 8):
 the quadrature row is met, with little margin, and the ring's own share
 (entry 1.35) is already above that target.
 
+The first sign-off run of this converter failed row model_params by
+15.5 %: the committed typical set (``model/qvco_model_tt.svh``) had been
+written with the converter of entry 1.12, whose 12/0.2 um tails put more
+capacitance on the ring's gate line (T_START 5.64 against 4.77 ns now) and
+whose other input stage gave another K_SLOPE. ``make model-params``
+rewrote it, and the fresh fit at tt now equals it (0 %).
+
 1.35 Ring loads of larger area
 ------------------------------
 
@@ -739,7 +746,9 @@ cores and 140.1 CPU-min of user time (8407 s, against a budget of 150): the
 VCO's rows 17.2 minutes (1034 s), its three planted faults 69 s, and the
 core's sign-off about 1 minute. Spread over 2 cores that is about 70
 minutes if the runs keep both busy, inside CI's 120 (estimated, not run
-on such a machine).
+on such a machine). A second ``.ci/run`` on a clean clone of 9629a6d, whose
+bench scripts write the same decks, took 16.9 minutes and 120.8 CPU-min
+(7249 s) and read every figure of signoff's values.csv the same.
 
 3 Corner runs
 =============

@@ -117,7 +117,11 @@ tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
 (the counter's restart flag held clear) fails counter_bench, and the layout
 fault tail_source_open (below) fails LVS. The last line of the sign-off run of
 the VCO is `SIGNOFF PASS`. The whole of `.ci/run` took 19.7 minutes on 8
-cores and 140 CPU-min of user time.
+cores and 140 CPU-min of user time. A second `.ci/run` on a clean clone of
+9629a6d, which only moves shared lines of the bench scripts into helpers
+that write the same decks, ended in `SIGNOFF PASS` for both configurations
+with every figure of signoff's values.csv equal to the run of c364da1, in
+16.9 minutes and 120.8 CPU-min.
 
 The quadrature row is met with little margin: its worst sample reads
 4.92 deg. `make mismatch` (200 fixed-seed samples at tt, commit 2bc2d92,
