@@ -36,7 +36,7 @@ XPH2  ap    en    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15    ad=0.1218 a
 * xa rises as an falls through ap
 XA1P  xa    an    vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ direct input, gives the rising edge; its current sets how soon xa rises
 XA2P  ma    ap    vdd   vdd sky130_fd_pr__pfet_01v8 w=3  l=0.15    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XA1P, into the mirror
-XA1N  ma    ma    vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.45    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long for matching; the mirror sets only the falling edge, so its slower response costs duty, not quadrature
+XA1N  ma    ma    vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.45    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long for matching; its slower response delays only the falling edge, which costs duty
 XA2N  xa    ma    vss   vss sky130_fd_pr__nfet_01v8 w=3  l=0.45    ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XA1N
 
 * xb rises as ap falls through an
