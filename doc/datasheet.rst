@@ -124,8 +124,9 @@ inverters in the enable block, so ck0 carries no extra load.
 
 One converter on cell 0 gives ck0 and ck180, and one on cell 2 gives ck90 and
 ck270. Each converter amplifies before it decides. Its first stage is an
-NMOS pair whose tail is on the ring's switched gate line, with PMOS diode
-loads beside cross-coupled PMOS of 0.85 of their width, so it has a gain of
+NMOS pair whose tail, 1.5 times a ring tail's W/L, is on the ring's switched
+gate line, with PMOS diode
+loads beside cross-coupled PMOS of 0.875 of their width, so it has a gain of
 about 2 at the crossing and no hysteresis, and its outputs cross where the
 ring cell's outputs cross. Two current-mirror comparators then decide on the
 sign of that difference, one for each phase, and each phase rises on its
@@ -444,16 +445,16 @@ is given below.
      - 0.92
      - mV
    * - C_NODE
-     - 40.9
+     - 40.8
      - fF
    * - K_DELAY
-     - 6.47
+     - 6.51
      - 
    * - K_SLOPE
-     - 0.066
+     - -0.014
      - per GHz
    * - T_START
-     - 4.77
+     - 5.84
      - ns
    * - T_RESTART
      - 57.3
@@ -475,25 +476,25 @@ run's figures.
      - Extracted core, 20 / 110 / 200 uA (GHz)
      - Worst error (%)
    * - tt
-     - 0.1879 / 0.8550 / 1.4072
-     - 0.1920 / 0.8522 / 1.4210
-     - 2.17
+     - 0.1873 / 0.8596 / 1.4243
+     - 0.1916 / 0.8579 / 1.4329
+     - 2.21
    * - ss_cold
-     - 0.1501 / 0.7268 / 1.2385
-     - 0.1477 / 0.7258 / 1.1932
-     - 3.80
+     - 0.1494 / 0.7279 / 1.2478
+     - 0.1468 / 0.7279 / 1.1962
+     - 4.31
    * - ss_hot
-     - 0.2283 / 0.9305 / 1.4571
-     - 0.2320 / 0.9238 / 1.4537
-     - 1.57
+     - 0.2281 / 0.9358 / 1.4719
+     - 0.2316 / 0.9311 / 1.4636
+     - 1.48
    * - ff_cold
-     - 0.2285 / 0.9268 / 1.3931
-     - 0.2385 / 0.9468 / 1.4374
-     - 4.21
+     - 0.2252 / 0.9234 / 1.3938
+     - 0.2364 / 0.9362 / 1.4519
+     - 4.73
    * - ff_hot
-     - 0.2873 / 1.1614 / 1.8213
-     - 0.3004 / 1.1649 / 1.8628
-     - 4.37
+     - 0.2883 / 1.1688 / 1.8366
+     - 0.3014 / 1.1727 / 1.8779
+     - 4.36
 
 The tuning curve below draws the model at the five corners as lines and
 the extracted core's three points of each corner as markers (``make plots``,
@@ -543,17 +544,16 @@ model are SystemVerilog.
 =================
 
 The characteristics below are from the sign-off run that CI made on a clean
-clone of commit c364da1 (``.ci/run``, which runs ``signoff run
+clone of commit 5f106ed (``.ci/run``, which runs ``signoff run
 signoff/qvco.toml``), whose circuits, benches and configurations are those
-of this datasheet. A second CI run on a clean clone of 9629a6d, whose bench
-scripts write the same decks, read every figure the same. The run covers tt
+of this datasheet. The run covers tt
 (1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
 -40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures
 come from the extracted core, with the converters, enable block and
 prescaler as schematics with estimated wire loads. signoff labels them
-"schematic" because those blocks have no layout. The 200-sample rows come
-from ``make mismatch`` on commit 2bc2d92, whose circuits are those of
-c364da1 (design notes, Section 8). The model's figures come from the model
+"schematic" because those blocks have no layout. The 100-sample rows come
+from ``make mismatch SAMPLES=100`` on commit cffa969, whose circuits are
+those of 5f106ed (design notes, Section 8). The model's figures come from the model
 in Icarus, and the counter's from logic simulation and the routed netlist.
 
 .. list-table::
@@ -567,21 +567,21 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
      - Unit
    * - Frequency
      - itune = 20 uA
-     - 0.148
+     - 0.147
      - 0.192
-     - 0.300
+     - 0.301
      - GHz
    * - Frequency
      - itune = 200 uA
-     - 1.193
-     - 1.421
-     - 1.863
+     - 1.196
+     - 1.433
+     - 1.878
      - GHz
    * - Tuning current for 1 GHz
      - 
-     - 91.0
-     - 132.4
-     - 159.9
+     - 90.1
+     - 131.3
+     - 159.2
      - uA
    * - Divide ratio, ckdiv
      - 20, 110 and 200 uA
@@ -592,32 +592,32 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Start-up from enable
      - 20 / 200 uA
      - 
-     - 9.4 / 2.0
-     - 18.7 / 5.5
+     - 10.0 / 2.0
+     - 24.8 / 7.7
      - ns
    * - Start-up after en low for 20 ns
      - 200 uA
      - 
-     - 1.95
-     - 5.43
+     - 2.03
+     - 6.79
      - ns
    * - Steady quadrature after a 100 ns supply ramp, en high
      - 20 uA
      - 
-     - 11.9
-     - 17.0
+     - 8.9
+     - 15.5
      - ns
    * - Steady quadrature after a tuning step, en high
      - 200 to 20 / 20 to 200 uA
      - 
-     - 17.9 / 5.0
-     - 37.6 / 7.4
+     - 16.8 / 5.7
+     - 47.4 / 9.1
      - ns
    * - Steady quadrature after the tuning current returns
      - 200 ns absent, then 20 uA
      - 
-     - 20.0
-     - 29.4
+     - 19.5
+     - 35.5
      - ns
    * - Restart pulses in a normal run
      - vco and reenable benches
@@ -627,56 +627,68 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
      - 
    * - Duty cycle
      - 1 GHz
-     - 48.65
-     - 49.6
-     - 51.45
+     - 49.96
+     - 51.2
+     - 53.05
      - %
-   * - Duty cycle, 200 mismatch samples
+   * - Duty cycle, 100 mismatch samples
      - 1 GHz, tt
-     - 46.83
-     - 49.60 (sigma 0.82)
+     - 53.38
+     - 51.18 (sigma 0.79)
      - 
      - %
    * - Quadrature error, nominal
      - 1 GHz
      - 
      - 0.45
-     - 0.62
+     - 0.57
      - deg
    * - Quadrature error, 10 mismatch samples
      - 1 GHz, tt
-     - 1.55
+     - 0.97
      - 
-     - 4.92
+     - 4.80
      - deg
-   * - Quadrature error, 200 mismatch samples
-     - 1 GHz, tt; 178 of 200 at most 5 deg
+   * - Quadrature error, 24 mismatch samples
+     - 1 GHz, tt; 24 of 24 at most 5 deg
+     - 0.68
+     - 3.08 (sigma 1.21)
+     - 5.00
+     - deg
+   * - Spacing sigma, each adjacent pair, 24 samples
+     - 1 GHz, tt
+     - 1.65
      - 
-     - 3.37 (sigma 1.33)
-     - 8.42
+     - 2.24
      - deg
-   * - Spacing sigma, each adjacent pair, 200 samples
+   * - Quadrature error, 100 mismatch samples
+     - 1 GHz, tt; 94 of 100 at most 5 deg
+     - 
+     - 3.10 (sigma 1.28)
+     - 8.28
+     - deg
+   * - Spacing sigma, each adjacent pair, 100 samples
      - 1 GHz, tt; design target 1.2 deg, not met
-     - 2.26
+     - 2.01
      - 
-     - 2.39
+     - 2.17
      - deg
    * - Supply sensitivity
      - 800 MHz, 100 mV step
      - 
-     - 0.19
-     - 1.02
+     - 0.14
+     - 0.96
      - %
    * - Power
      - 1 GHz
      - 
-     - 7.11
+     - 8.51
      - 
      - mW
    * - Headroom of the supply current below six tuning currents plus 20 uA,
        en low
      - 20 / 200 uA
-     - 29.8 / 251
+     - 28.7 / 250
      - 56.4 / 332
      - 
      - uA
@@ -701,30 +713,35 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Model against extracted core
      - 20, 110, 200 uA
      - 
-     - 2.17
-     - 4.37
+     - 2.21
+     - 4.73
      - %
    * - Counter against the model's count
      - counter_tb, typical set
      - 
-     - 0.62
+     - 0.96
      - 
      - counts
    * - Phase noise at 1 MHz, estimate from .noise
      - 1 GHz
      - 
-     - -89.1
+     - -89.0
      - 
      - dBc/Hz
 
-Every row of the specification is met in the sign-off run. The quadrature
-row's ten fixed-seed samples all lie within 5 degrees, the worst with
-0.08 deg to spare. Over 200 samples 22 exceed 5 deg, so about one die in
-nine would miss the limit untrimmed, and each adjacent spacing's sigma of
-2.26 to 2.39 deg is above the plan's design target of 1.2 deg, which is not
-met: the ring's own crossings carry 1.42 to 1.51 deg of it and the
-converters 1.86 to 2.06 deg (design notes, Sections 4 and 8, entries 1.34
-and 1.35). The crossed corners are kept in the design notes (Section 7).
+Every row of the specification is met in the sign-off run, and the
+quadrature rows with no margin. The locked row's ten fixed-seed samples
+read at most 4.80 deg, and the project's own row over 24 samples holds
+every one, the worst (sample 13) at exactly 5.00 deg. That sample moves by
+a few hundredths of a degree with the current at which the 1 GHz search
+lands within its 0.3 % window, and a run whose search started elsewhere
+read 5.03 deg there. Each adjacent spacing has 1.65 to 2.24 deg of sigma
+over the 24 samples, of which the ring's own crossings carry 1.54 to
+1.74 deg and the converters 1.54 to 1.69 deg (design notes, entry 1.36),
+so the plan's design target of 1.2 deg is not met. Over 100 samples 6 read
+more than 5 deg (worst 8.28 deg), so about one die in 17 would miss the
+limit untrimmed.
+The crossed corners are kept in the design notes (Section 7).
 The curves below come from the same run (``make plots``). The four phases
 at 1 GHz, tt, are shown over the last 3 ns of the converged run of the
 tuning search.
@@ -734,7 +751,7 @@ tuning search.
 
 Start-up from enable at 20 uA, tt, is shown below with two phases, one ring
 cell's outputs and the mean of the eight ring nodes, which settles within
-about 8 ns and neither latches nor rings.
+about 10 ns and neither latches nor rings.
 
 .. image:: qvco_startup.png
    :alt: start-up from enable with the ring common mode
@@ -776,8 +793,8 @@ results from the sign-off run of that configuration in the same CI run.
      - 1866 um2
    * - Ring frequency at 200 uA, converter loads (core_freq_200u, at least
        1.0 GHz)
-     - 1.193 GHz at ss_cold, 1.421 at tt, 1.453 at ss_hot, 1.437 at
-       ff_cold, 1.863 at ff_hot
+     - 1.196 GHz at ss_cold, 1.433 at tt, 1.463 at ss_hot, 1.452 at
+       ff_cold, 1.878 at ff_hot
    * - Planted layout fault tail_source_open (a tail source left off the
        vss rail)
      - caught by LVS
@@ -785,7 +802,7 @@ results from the sign-off run of that configuration in the same CI run.
 The extraction is capacitance only. Each ring node carries 7.43 to 7.46 fF of
 the core's own wiring, against a design budget of 5 fF (design notes,
 Section 6). With its converter and the estimated top-level wire a node
-totals 39.1 to 42.9 fF at tt (model bias bench), within the plan's 55 fF.
+totals 39.1 to 42.8 fF at tt (model bias bench), within the plan's 55 fF.
 
 9 Verification
 ==============

@@ -725,6 +725,86 @@ four times their area, which at L = 0.15 um adds far more than the plan's
 tuning diode of the same length, which changes the swing at every corner.
 That is left for a redraw of the core.
 
+1.36 Quadrature over 24 fixed seeds
+-----------------------------------
+
+Seen: own row quadrature_24 holds the quadrature figure over 24 fixed-seed
+samples at 1 GHz, tt, each sample against 5 deg. With the converter of entry
+1.34 it read 1.41 to 6.75 deg, and samples 13, 16 and 23 missed with 6.75,
+5.41 and 6.08 deg (``signoff sim signoff/qvco.toml vco_1ghz --corner tt
+--samples 24``, extracted core). The locked row's ten samples all held, the
+worst with 0.08 deg to spare. Over the 24 samples the ring's own part of
+each spacing had 1.54 to 1.74 deg of sigma and the converters' part 1.91 to
+2.11 deg. Samples 13 and 16 carried 4.6 and 5.7 deg in the converters' part
+of their worst spacing, sample 23 2.5 deg in the ring and 3.5 deg in the
+converters.
+
+Cause: each adjacent spacing spreads by about 2.3 deg, so a 5 deg limit on
+every sample of a few dozen needs about two thirds of that. A per-device
+sensitivity harness (two converters driven by one period of cell 0's
+extracted waveform, a 5 mV offset on each device's gate scaled by the
+kit's threshold sigma, checked against 40 mismatch seeds) put 3.8 ps of
+spread on each rising edge: the input pair 1.8 to 2.0 ps, the tail 1.5, the
+comparators' PMOS 1.5 to 1.8 and NMOS 1.3, the cross-coupled loads 1.2 to
+1.3, the output inverters 0.9 and the diodes 0.9 to 1.1 ps. The ring node
+crosses at only 6.6 mV/ps (the rising node at 2.1 mV/ps, the falling one at
+4.6), and the kit gives the 2.4/0.2 um pair 7.6 mV of threshold sigma, so
+the pair alone leaves about 1.8 ps an edge, 0.9 deg of spacing, at its
+present 5.6 fF on a ring node.
+
+Attempts:
+
+- A. Other converter structures, in a harness of two converters on ideal
+  ring-like inputs (30 seeds at tt, spacing sigma against 4.9 to 5.7 ps for
+  the converter of entry 1.34 in the same harness): poly-resistor loads
+  (res_high_po, 1.6 to 3 kOhm, under a shared PMOS diode) 6.0 to 23 ps;
+  a resistor-loaded stage ahead of the present first stage 12.9 to
+  16.8 ps; a symmetric decision with crossed NMOS in place of the
+  current-mirror comparators 16 to 18 ps, with 61.5 % duty. Within the
+  headroom at ss_cold a resistor load reaches a gm R of about 1.5, and in
+  every variant the spread grew as the slope at the comparator's output
+  fell (14 mV/ps today, 3 to 8 mV/ps in the variants). None was taken.
+- B. Ring loads of other sizes, on the core's schematic at a fixed 105 uA
+  over seeds 1 to 10. A split with one group's mismatch removed put the
+  ring's 1.78 deg rms on the Vbp devices (1.12 deg), the input pairs
+  (0.91), the tails (0.60) and the diodes (0.20): at mid-swing the diode
+  carries about 0.1 % of the current and the crossing is set by the Vbp
+  device against the tail. Three sizings that keep the tail gain at 2
+  (diode, Vbp device and tuning diode 4/16/10, 10/30/20 and 10/20/15 um)
+  read 2.03, 1.73 and 1.77 deg rms. A 0.18 um device carries 0.14 to 0.53
+  of a 0.15 um one's current over the corners and currents, so a longer
+  load breaks the tail gain. None was taken, and the core is not redrawn.
+- C. The present converter resized for speed and matching with the
+  sensitivity harness: tail 12/0.25 um (1.5 times a ring tail's W/L),
+  diodes 2/0.15 and cross-coupled loads 1.75/0.15 um, comparator PMOS
+  3/0.15 and NMOS mirrors 3/0.45 um, first-inverter NMOS 3/0.2 um. Over
+  the 24 seeds it read 0.70 to 4.92 deg, every sample within 5 deg, but
+  its duty at 1 GHz was 55.00 to 55.11 % at ss_cold against 55 %: the long
+  mirror slows the falling edge. The first inverter's PMOS at 6 um instead
+  of 4 brings ss_cold to 52.95 to 53.05 % (5 um with a 8 um output NMOS gave
+  53.10 to 53.21 %, mirrors at 0.35 um 54.15 to 54.26 %), and moves sample
+  13 from 4.92 to 5.03 deg (both ``signoff sim`` runs whose searches started
+  from the older typical set).
+
+Fix: attempt C with the 6 um PMOS is the converter
+(``cells/qvco_converter.spice``). In the sign-off run that CI made on a
+clean clone of commit 5f106ed the row quadrature_24 holds every sample,
+0.68 to 5.00 deg, the worst, sample 13, exactly at the limit, and the
+locked row's ten samples read at most 4.80 deg. The converters' part of
+each spacing is 1.54 to 1.69 deg over the 24 samples (1.91 to 2.11 before)
+and the ring's 1.54 to 1.74 deg. The margin is nil: a ``signoff sim`` run
+of the same circuit whose 1 GHz search started from the older typical set
+converged at other currents within the search's 0.3 % window and read
+5.03 deg at sample 13. Power at 1 GHz, tt, is 8.51 mW (7.11 before). The
+larger tails load the ring's gate line, so T_START of the typical model set
+moved from 4.77 to 5.84 ns (``make model-params``) and the start-up from
+enable at ss_cold, 20 uA, from 15.5 to 24.8 ns against the 30 ns row.
+A nominal run at tt without mismatch shows a
+systematic part of -0.24, +0.35, -0.40 and +0.30 deg on the four
+spacings. Cell 2's crossings run about 0.5 ps early against cell 0's
+(-0.17 to +0.20 deg of the ring's part), and its converter adds about
+0.4 ps.
+
 2 Simulation cost
 =================
 
@@ -750,11 +830,26 @@ on such a machine). A second ``.ci/run`` on a clean clone of 9629a6d, whose
 bench scripts write the same decks, took 16.9 minutes and 120.8 CPU-min
 (7249 s) and read every figure of signoff's values.csv the same.
 
+The converter of entry 1.36 makes each whole-VCO run slower: one vco run at
+tt, 200 uA, took 73.7 s of user time against 64.7 s with the converter of
+entry 1.34 (``signoff sim`` on one thread, the two back to back). With it
+and the 14 further samples of row quadrature_24, ``.ci/run`` on a clean
+clone of commit 448e317 took 27.5 minutes on 8 cores and 200 CPU-min of
+user time (11989 s), above the budget of 180 CPU-min, which is listed in
+``signoff/pending``. On 5f106ed, which changes only the pending list, it
+took 32.1 minutes and 229 CPU-min (13752 s) with nothing else running, and
+on cffa969 42.4 minutes and 264 CPU-min (15834 s) beside a two-core
+``make crossings``; all three read every figure the same. By the file times of the run folders, the vco_1ghz
+bench took about 53 CPU-min of it, the vco bench 35, the three restart
+benches 45, model_fit and supply_step 18 each and reenable 13. The 1 GHz
+search's tolerance (0.3 %) and the run lengths were kept, because they set
+the quadrature figure, which sits at its limit.
+
 3 Corner runs
 =============
 
 The tables below are from the sign-off run that CI made on a clean clone of
-commit c364da1 (``.ci/run``, which runs ``signoff run signoff/qvco.toml``),
+commit 5f106ed (``.ci/run``, which runs ``signoff run signoff/qvco.toml``),
 on the extracted core with the other blocks as schematics. signoff's tables
 label these figures "schematic", because the converters, enable block and
 prescaler have no layout. The first table holds the vco bench at both
@@ -772,39 +867,43 @@ share of the swing (row low_level, within +/- 10 %).
      - fall_residual, 20 / 200 uA (%)
      - Re-enable, 200 uA (ns)
    * - tt
-     - 0.1920 / 1.4210
-     - 9.38 / 1.96
-     - 2.49 / 1.32
-     - -6.17 / -1.64
-     - 1.95
+     - 0.1916 / 1.4330
+     - 10.01 / 2.04
+     - 4.09 / 7.27
+     - -6.35 / -1.34
+     - 2.03
    * - ss_cold
-     - 0.1477 / 1.1929
-     - 15.46 / 5.49
-     - 7.83 / 5.51
-     - -5.01 / -1.68
-     - 5.43
+     - 0.1468 / 1.1962
+     - 24.77 / 7.70
+     - 6.16 / 7.13
+     - -5.16 / -1.58
+     - 6.79
    * - ss_hot
-     - 0.2320 / 1.4533
-     - 4.66 / 1.60
-     - 3.23 / 9.95
-     - -7.65 / 3.73
-     - 1.59
+     - 0.2316 / 1.4631
+     - 5.08 / 2.38
+     - 7.03 / 4.37
+     - -7.75 / 3.96
+     - 2.38
    * - ff_cold
-     - 0.2385 / 1.4371
-     - 18.72 / 1.75
-     - 7.29 / 0.70
-     - 7.14 / -0.24
-     - 1.75
+     - 0.2364 / 1.4515
+     - 21.27 / 1.86
+     - 11.05 / 3.29
+     - 6.63 / 0.08
+     - 1.83
    * - ff_hot
-     - 0.3004 / 1.8633
-     - 3.81 / 1.01
-     - 5.30 / 5.25
-     - -3.71 / 4.58
-     - 1.00
+     - 0.3014 / 1.8779
+     - 4.41 / 1.07
+     - 8.10 / 11.65
+     - -3.90 / 5.09
+     - 1.07
 
 Every divide ratio read 16.00, at 110 uA (row function_mid) too, where the
-ring ran at 0.726 (ss_cold) to 1.165 GHz (ff_hot). The second table holds
-the 1 GHz and 800 MHz benches with no mismatch, and the replica loop.
+ring ran at 0.729 (ss_cold) to 1.173 GHz (ff_hot). The start-up at 20 uA
+grew with the converter of entry 1.36 (15.46 to 24.77 ns at ss_cold, 18.72
+to 21.27 ns at ff_cold), because its tails add gate area to the ring's
+gate line, which the enable switch charges at the rising edge of en. The
+second table holds the 1 GHz and 800 MHz benches with no mismatch, and the
+replica loop.
 
 .. list-table::
    :header-rows: 1
@@ -817,52 +916,53 @@ the 1 GHz and 800 MHz benches with no mismatch, and the replica loop.
      - Supply step shift (%)
      - Phase margin, 20 / 200 uA (deg)
    * - tt
-     - 132.4
-     - 49.59 to 49.62
+     - 131.3
+     - 51.18 to 51.22
      - 0.45
-     - 7.11
-     - 0.19 (down), 0.22 (up)
+     - 8.51
+     - 0.14 (down), 0.17 (up)
      - 85.5 / 85.3
    * - ss_cold
-     - 159.9
-     - 51.32 to 51.45
-     - 0.62
-     - 5.65
-     - 0.78
+     - 159.2
+     - 52.95 to 53.05
+     - 0.57
+     - 6.51
+     - 0.91
      - 87.9 / 85.2
    * - ss_hot
-     - 121.7
-     - 49.62 to 49.68
-     - 0.43
-     - 5.58
-     - 0.19
+     - 120.5
+     - 51.54 to 51.59
+     - 0.44
+     - 6.45
+     - 0.15
      - 83.9 / 87.2
    * - ff_cold
-     - 119.1
-     - 50.29 to 50.33
-     - 0.36
-     - 7.19
-     - 1.02
+     - 120.5
+     - 51.28 to 51.33
+     - 0.34
+     - 9.09
+     - 0.96
      - 88.6 / 87.0
    * - ff_hot
-     - 91.0
-     - 48.65 to 48.68
-     - 0.33
-     - 7.53
+     - 90.1
+     - 49.96 to 49.99
+     - 0.40
+     - 8.87
      - 0.54
      - 86.1 / 86.0
 
-Ten fixed-seed mismatch samples at 1 GHz, tt, read 4.83, 3.22, 1.65, 4.37,
-4.85, 4.92, 1.79, 2.98, 1.55 and 1.96 deg of worst adjacent-phase error, all
-ten within the 5 deg limit, the worst with 0.08 deg to spare (entry 1.34).
-The converter of entry 1.34 has other devices than that of entry 1.12, so
-these are not the same draws as the run of commit 01eac67 (1.39 to
-9.13 deg). The disabled bench read every phase below 0.1 mV, no ckdiv edge
-and 29.8 (ff_hot, 20 uA) to 462.0 uA (ff_cold, 200 uA) below six tuning
-currents plus 20 uA. Bias settling after the supply ramp took at most
-0.022 us, and the balanced-point gain (bias_op, on the core's cell
-schematics) was 2.99 at ff_hot to 7.92 at ss_cold. The phase-noise estimate
-at tt reads -89.09 dBc/Hz at 1 MHz.
+The ten fixed-seed mismatch samples of the locked row at 1 GHz, tt, read
+4.05, 2.78, 1.76, 4.03, 4.80, 4.09, 2.88, 2.91, 2.42 and 0.97 deg of worst
+adjacent-phase error, and the 24 samples of own row quadrature_24 0.68 to
+5.00 deg, the worst (sample 13) exactly at the limit (entry 1.36). The
+converter of entry 1.36 has the same devices as that of entry 1.34 with
+other sizes, so the draws fall on the same devices. The disabled bench read
+every phase below 0.1 mV, no ckdiv edge and 28.7 (ff_hot, 20 uA) to
+462.0 uA (ff_cold, 200 uA) below six tuning currents plus 20 uA. Bias
+settling after the supply ramp took at most 0.022 us, and the
+balanced-point gain (bias_op, on the core's cell schematics) was 2.99 at
+ff_hot to 7.92 at ss_cold. The phase-noise estimate at tt reads
+-89.02 dBc/Hz at 1 MHz.
 
 The restart benches of the same run give the time to steady quadrature with
 a settled common mode from each event, with en high throughout.
@@ -876,35 +976,35 @@ a settled common mode from each event, with en high throughout.
      - Step 20 to 200 uA (ns)
      - Tuning current returns, 20 uA (ns)
    * - tt
-     - 11.94
-     - 17.91
-     - 5.00
-     - 19.96
+     - 8.86
+     - 16.84
+     - 5.69
+     - 19.51
    * - ss_cold
-     - 9.07
-     - 37.61
-     - 7.36
-     - 28.92
+     - 9.63
+     - 47.38
+     - 9.12
+     - 35.54
    * - ss_hot
-     - 7.71
-     - 13.89
-     - 5.35
-     - 23.08
+     - 8.58
+     - 17.17
+     - 6.05
+     - 23.50
    * - ff_cold
-     - 16.98
-     - 23.74
-     - 3.95
-     - 29.44
+     - 15.54
+     - 26.15
+     - 4.70
+     - 32.79
    * - ff_hot
-     - 8.88
-     - 14.87
-     - 5.15
-     - 21.81
+     - 9.49
+     - 14.22
+     - 5.52
+     - 22.15
 
 Every divide ratio after those events read 16.00, and no restart pulse came
 in the vco or reenable runs. The ring never stopped after the down step at
 any corner, so the restart path fired only while the tuning current was
-absent (twice at ff_cold). A scratch run at tt with en high from the
+absent (three times at ff_cold and once at ss_cold). A scratch run at tt with en high from the
 operating point (the balanced state, no kick) started by itself in 3.1 ns
 with no restart, so no whole-VCO run here shows the restart kick starting a
 stopped ring. Its kick and pulse were shown on the enable block alone
@@ -990,7 +1090,7 @@ mismatch out of the PMOS loads alone took the worst sample from 5.56 to
 0.67 deg of ring error, while the input pairs made no difference. The first
 cut's converters and buffers alone gave 3.7 to 6.4 deg worst.
 
-The second ran two of the present converters on ideal quadrature sines of
+The second ran two converters of entry 1.12 on ideal quadrature sines of
 the tt ring swing (1.31 +/- 0.42 V at 1 GHz) with 20 fixed seeds. The
 spacing sigma was 1.54 to 2.05 deg. Without mismatch in the input pair it
 fell to 1.1 to 1.3 deg, without it in the PMOS loads to 1.0 to 2.0 deg,
@@ -1002,8 +1102,9 @@ The split was repeated on the converter of entry 1.34. The measure
 (``measure/mismatch.py``) reads each phase edge against the ring's own
 differential crossing of the cell that drives it, so every run of
 vco_1ghz gives a ring part and a converter part of each spacing. In the
-200-sample run of Section 8 the ring part had 1.42 to 1.51 deg of sigma and
-the converter part 1.86 to 2.06 deg, the whole 2.26 to 2.39 deg. Three
+200-sample run on commit 2bc2d92 (Section 8) the ring part had 1.42 to
+1.51 deg of sigma and the converter part 1.86 to 2.06 deg, the whole 2.26
+to 2.39 deg. Three
 further runs of the ten sign-off seeds at tt (``signoff sim
 signoff/qvco.toml vco_1ghz --corner tt --samples 10`` on scratch copies,
 not kept) took the mismatch out of one group of the converter at a time,
@@ -1043,6 +1144,11 @@ a wider input draws proportionally more current, and the power at 1 GHz is
 shares, but adds ring-node capacitance at about 2.4 % of frequency per fF.
 The ring part alone, 1.42 to 1.51 deg, is above the design target of
 1.2 deg for the whole spacing.
+
+Entry 1.36 took the split down to single devices with a sensitivity
+harness, and resized the converter with 1.5 times the first-stage current,
+which lowers every later stage's delay and so its share. Over 24 seeds its
+converter part is 1.54 to 1.69 deg.
 
 5 Supply isolation run
 ======================
@@ -1189,15 +1295,16 @@ the tail current per tuning current was left as it is.
 
 ``make crossings`` ran each block's shortest bench once at four corners
 outside the specification's five (``benches/crossings.toml``, run folder
-``build/crossings``, on commit 2bc2d92 with the converter of entry 1.34,
-6.5 minutes on 4 cores, 25 CPU-min): ss at -40 C and 1.62 V with typical
-passives, ff at 110 C and the low supply of 1.62 V, ss at -40 C and 1.62 V
-with resistors and capacitors low, and ff at 110 C and 1.98 V with
-resistors and capacitors high. It simulated the extracted core with the
-other blocks as schematics. Every row held at the specification's limits,
-and the vco bench read no restart pulse at any of them, so no case was
-added to ``signoff/qvco.toml``. Duty is the range over the four phases at
-1 GHz, with no mismatch.
+``build/crossings``, on commit cffa969 with the converter of entry 1.36,
+30 minutes on 2 cores beside a CI run, 25 CPU-min on 4 cores with the
+converter of entry 1.34): ss at -40 C and 1.62 V with typical passives, ff
+at 110 C and the low supply of 1.62 V, ss at -40 C and 1.62 V with
+resistors and capacitors low, and ff at 110 C and 1.98 V with resistors
+and capacitors high. It simulated the extracted core with the other blocks
+as schematics. Every row held at the specification's limits, and the vco
+bench read no restart pulse at any of them, so no case was added to
+``signoff/qvco.toml``. Duty is the range over the four phases at 1 GHz,
+with no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1210,57 +1317,97 @@ added to ``signoff/qvco.toml``. Duty is the range over the four phases at
      - Bias settling, 20 / 200 uA (us)
      - Prescaler ratio
    * - ss, -40 C, 1.62 V, typical RC
-     - 0.155 / 1.197
-     - 15.72 / 5.47
-     - 51.35 to 51.48
+     - 0.153 / 1.200
+     - 24.15 / 7.67
+     - 52.97 to 53.08
      - 87.4 / 84.1
      - 0.018 / 0.011
      - 16
    * - ff, 110 C, 1.62 V
-     - 0.284 / 1.796
-     - 4.21 / 1.80
-     - 49.33 to 49.36
+     - 0.285 / 1.815
+     - 4.77 / 1.89
+     - 50.71 to 50.74
      - 87.3 / 89.8
      - 0.021 / 0.011
      - 16
    * - ss, -40 C, 1.62 V, RC low
-     - 0.162 / 1.200
-     - 15.92 / 5.45
-     - 51.38 to 51.52
+     - 0.161 / 1.203
+     - 23.61 / 7.65
+     - 53.00 to 53.11
      - 86.6 / 82.8
      - 0.018 / 0.011
      - 16
    * - ff, 110 C, 1.98 V, RC high
-     - 0.286 / 1.826
-     - 3.69 / 1.01
-     - 48.59 to 48.62
+     - 0.287 / 1.840
+     - 4.23 / 1.62
+     - 49.86 to 49.90
      - 87.7 / 87.9
      - 0.022 / 0.011
      - 16
 
-Every divide ratio of the vco bench read 16. The common-mode band of the
-start-up measure reached 14.47 mV at ff, 110 C, 1.98 V, RC high, 20 uA,
-against the 15 mV that it allows (14.60 mV at ff, 110 C, 1.62 V with the
-converter of entry 1.12, 10.75 mV there now). Start-up at 20 uA at the ss
-crossings fell from 23.4 to 23.9 ns with the converter of entry 1.12 to
-15.7 to 15.9 ns. The ring is unchanged, so the difference lies in how
-soon the converters give full-swing phases from a growing ring; it was not
-traced further. The disabled bench read every phase below 0.1 mV, no ckdiv edge,
-and 29.8 to 356.8 uA left below six tuning currents plus 20 uA. At 110 C
-its converter_ua reads -1.4 to -2.7 uA, because the PMOS drain probes then
-carry the drain junctions' leakage from the n-well, so that figure is only
-a guide and the current bound is read at the supply.
+Every divide ratio of the vco bench read 16. The start-up measure counts a
+cycle as settled while each cell's cycle-mean common mode lies within
+15 mV of its final value. The peak-to-peak of those means from the start-up
+cycle on (cm_band) reached 15.74 mV at ff, 110 C, 1.62 V, 20 uA, and
+15.60 mV at ff, 110 C, 1.98 V, RC high (14.47 mV there with the converter
+of entry 1.34), inside that window. Start-up at 20 uA at the ss crossings
+rose from 15.7 to 15.9 ns with the converter of entry 1.34 to 23.6 to
+24.2 ns, because the larger converter tails load the ring's gate line
+(entry 1.36). The disabled bench read every phase below 0.1 mV, no ckdiv
+edge, and 28.7 to 356.8 uA left below six tuning currents plus 20 uA.
+At 110 C its converter_ua reads -1.9 to -3.8 uA, because the PMOS drain
+probes then carry the drain junctions' leakage from the n-well, so that
+figure is only a guide and the current bound is read at the supply.
 
-8 Mismatch, 200 samples
-=======================
+8 Mismatch samples
+==================
 
-``make mismatch`` ran the vco_1ghz bench on 200 fixed-seed mismatch samples
-at tt (``signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples 200
+``make mismatch`` runs the vco_1ghz bench on fixed-seed mismatch samples
+at tt (``signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples N
 -j 8``, extracted core, converters schematic), then ``python3 -m
 measure.mismatch build/mismatch/spec/vco_1ghz``. Each sample searches its own
-tuning current for 1 GHz. The table gives the run on commit 2bc2d92, with
-the converter of entry 1.34 (32 minutes on 8 cores, 252 CPU-min), and beside
-it the run of the converter of entry 1.12 on commit 01eac67. The seeds are
+tuning current for 1 GHz. ``make mismatch SAMPLES=100`` on commit cffa969,
+with the converter of entry 1.36, took 27 minutes on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Standard deviation
+     - Worst
+     - Within the limit
+   * - Quadrature error, worst adjacent spacing (deg)
+     - 3.10
+     - 1.28
+     - 8.28
+     - 94 of 100 at most 5 deg
+   * - Duty, each phase (%)
+     - 51.18
+     - 0.79
+     - 53.38
+     - 100 of 100 within 45 to 55 %
+   * - Spacing, each adjacent pair (deg)
+     - 89.57 to 90.46
+     - 2.01 to 2.17
+     -
+     -
+   * - Ring part of each spacing (deg)
+     -
+     - 1.45 to 1.63
+     -
+     -
+   * - Converter part of each spacing (deg)
+     -
+     - 1.55 to 1.77
+     -
+     -
+
+Six of the 100 samples read more than 5 deg, so about one die in 17 would
+miss the limit untrimmed (one in nine with the converter of entry 1.34).
+The run below, on commit 2bc2d92 with the converter of entry 1.34 (32
+minutes on 8 cores, 252 CPU-min), held 200 samples, and beside it is the
+run of the converter of entry 1.12 on commit 01eac67. The seeds are
 the same, but the converters' devices differ, so the draws fall on other
 devices and the two runs are different samples of the same ring.
 
@@ -1310,12 +1457,11 @@ devices and the two runs are different samples of the same ring.
      -
      - sigma 2.80
 
-Each adjacent spacing has 2.26 to 2.39 deg of standard deviation, against
-the plan's design target of 1.2 deg, which is not met. The quadrature row
-(ten fixed seeds, Section 3) is met, and 22 of these 200 samples read more
-than 5 deg, so about one die in nine would miss the limit untrimmed. The
-split of the same run (Section 4) puts 1.42 to 1.51 deg of it in the ring
-and 1.86 to 2.06 deg in the converters.
+In that run each adjacent spacing had 2.26 to 2.39 deg of standard
+deviation, and 22 of its 200 samples read more than 5 deg. Its split
+(Section 4) put 1.42 to 1.51 deg in the ring and 1.86 to 2.06 deg in the
+converters. With the converter of entry 1.36 the spacings have 2.01 to
+2.17 deg, against the plan's design target of 1.2 deg, which is not met.
 
 The first reading of an earlier run failed five samples, because the
 measure named the converged run's folder by rounding the logged tuning

@@ -10,8 +10,9 @@ specification. Cases D1 to D5 came from a review of the first cut's
 netlists, benches and sign-off waveforms, and E1 to E6 from a reading of the
 specification, the plan and the work that followed the first cut. F1 to F6
 came from a review of the drawn core, the model and the counter, run bench
-by bench, and P1 from a reading of the plan for the next work. Each was
-shown there with a run or a recomputed number. The rows marked M are minor
+by bench, P1 from a reading of the plan for the next work, and G1 from a
+run of 24 fixed seeds. Each was shown there with a run or a recomputed
+number. The rows marked M are minor
 findings of the same review.
 
 1 Findings
@@ -324,6 +325,13 @@ repository and runs in CI, unless the table says that it is not built yet.
        keeps its margin.
      - Rows freq_200u (bench vco, every corner), core_freq_200u
        (signoff/core.toml) and own row model_tail_gain.
+   * - G1
+     - Quadrature over 24 fixed seeds missed at samples 13, 16 and 23
+       (worst 6.75 deg).
+     - Serious
+     - Converter resized for speed and matching (design notes, entry
+       1.36). All 24 hold, the worst at exactly 5.00 deg.
+     - Own row quadrature_24.
    * - M1
      - prescaler_load drove the prescaler and its dummy from ideal pulse
        sources.

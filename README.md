@@ -62,7 +62,7 @@ supply rail is switched off.
 
 The table below holds every row of the specification and the project's own
 rows as judged by the sign-off run that CI made on a clean clone of commit
-c364da1 (`.ci/run`, which runs `signoff run signoff/qvco.toml`), whose
+5f106ed (`.ci/run`, which runs `signoff run signoff/qvco.toml`), whose
 circuits, benches and configurations are those of this tree. The transistor
 figures come from the extracted core, with the converters, enable block and
 prescaler simulated as schematics with estimated wire loads, so signoff's
@@ -76,34 +76,35 @@ where the row has them.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function: divide ratio of the whole circuit | 15.99 to 16.01 | 16.00 | every run | met |
-| freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.193 GHz | ss_cold | met |
-| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.300 GHz | ff_hot | met |
-| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 18.7 ns | ff_cold, 20 uA | met |
-| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 4.92 deg | tt, sample 6 | met, 10 of 10 |
-| duty: each phase at 1 GHz | 45 to 55 % | 51.45 % | ss_cold | met |
-| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 1.02 % | ff_cold | met |
-| power at 1 GHz | at most 10 mW | 7.11 mW | tt | met |
+| freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.196 GHz | ss_cold | met |
+| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.301 GHz | ff_hot | met |
+| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 24.8 ns | ss_cold, 20 uA | met |
+| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 4.80 deg | tt, sample 5 | met, 10 of 10 |
+| duty: each phase at 1 GHz | 45 to 55 % | 53.05 % | ss_cold | met |
+| supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 0.96 % | ff_cold | met |
+| power at 1 GHz | at most 10 mW | 8.51 mW | tt | met |
 | loop_stability: replica loop phase margin | at least 45 deg | 83.9 deg | ss_hot, 20 uA | met |
 | bias_startup: bias settling after a supply ramp | at most 2 us | 0.022 us | ss_hot, 20 uA | met |
-| model: model against extracted core at 20, 110, 200 uA | at most 5 % | 4.37 % | ff_hot, 20 uA | met |
+| model: model against extracted core at 20, 110, 200 uA | at most 5 % | 4.73 % | ff_cold, 20 uA | met |
 | counter_bench: counter bench failures | 0 | 0 of 179 checks | logic | met |
-| counter_count: count against the model | at most 1 | 0.62 | typical set | met |
+| counter_count: count against the model | at most 1 | 0.96 | typical set | met |
 | counter_reset: unknown outputs after reset | 0 | 0 | logic | met |
 | counter_setup: setup slack, slow and fast, 5 % derate | at least 0 ns | 1.073 ns | flow | met |
 | counter_hold: hold slack, slow and fast, 5 % derate | at least 0 ns | 0.133 ns | flow | met |
 | counter_route: routing and design-rule violations | 0 | 0 | routed | met |
-| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.09 dBc/Hz | tt | met |
+| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.02 dBc/Hz | tt | met |
+| quadrature_24 (own): worst adjacent-phase error, 24 mismatch samples, 1 GHz | at most 5 deg | 5.00 deg | tt, sample 13 | met at the limit, 24 of 24 |
 | balanced_gain (own): cell gain at balance, 20 uA, cell schematics | at least 2 | 2.99 | ff_hot | met |
 | function_mid (own): divide ratio at 110 uA | 15.99 to 16.01 | 16.00 | every corner | met |
-| low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | -7.65 % | ss_hot, 20 uA | met |
-| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 5.43 ns | ss_cold | met |
+| low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | -7.75 % | ss_hot, 20 uA | met |
+| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 6.79 ns | ss_cold | met |
 | restarts_vco, restarts_reenable (own): restart pulses in a normal run | 0 | 0 | every run | met |
-| restart_ramp (own): steady quadrature after a 100 ns supply ramp, en high, 20 uA | at most 150 ns | 17.0 ns | ff_cold | met |
-| restart_step (own): steady quadrature after 200 to 20 and 20 to 200 uA steps, en high | at most 150 ns | 37.6 ns | ss_cold, down step | met |
-| restart_absent (own): steady quadrature after the tuning current returns from 200 ns absent | at most 150 ns | 29.4 ns | ff_cold | met |
+| restart_ramp (own): steady quadrature after a 100 ns supply ramp, en high, 20 uA | at most 150 ns | 15.5 ns | ff_cold | met |
+| restart_step (own): steady quadrature after 200 to 20 and 20 to 200 uA steps, en high | at most 150 ns | 47.4 ns | ss_cold, down step | met |
+| restart_absent (own): steady quadrature after the tuning current returns from 200 ns absent | at most 150 ns | 35.5 ns | ss_cold | met |
 | restart_ramp_function, restart_step_function, restart_absent_function (own) | 15.99 to 16.01 | 16.00 | every corner | met |
 | disabled_phase (own): each phase with en low | at most 50 mV | 0.09 mV | ff_hot | met |
-| disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 29.8 uA | ff_hot, 20 uA | met |
+| disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 28.7 uA | ff_hot, 20 uA | met |
 | disabled_ckdiv (own): ckdiv edges with en low | 0 | 0 | every run | met |
 | prescaler_range (own): prescaler alone at 0.1, 1 and 2.5 GHz | 15.99 to 16.01 | 16.00 | every corner | met |
 | prescaler_dummy (own): dummy input load against the prescaler's | at most 5 % | 2.14 % | ff_hot | met |
@@ -116,20 +117,29 @@ ring's crossed link drawn straight) fails function_tt, half_width_diode (the
 tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
 (the counter's restart flag held clear) fails counter_bench, and the layout
 fault tail_source_open (below) fails LVS. The last line of the sign-off run of
-the VCO is `SIGNOFF PASS`. The whole of `.ci/run` took 19.7 minutes on 8
-cores and 140 CPU-min of user time. A second `.ci/run` on a clean clone of
-9629a6d, which only moves shared lines of the bench scripts into helpers
-that write the same decks, ended in `SIGNOFF PASS` for both configurations
-with every figure of signoff's values.csv equal to the run of c364da1, in
-16.9 minutes and 120.8 CPU-min.
+the VCO is `SIGNOFF PASS`. The whole of `.ci/run` took 32.1 minutes on 8
+cores and 229 CPU-min of user time, above the budget of 180 CPU-min (200 to
+264 CPU-min over three CI runs of the same circuits), which stays open in
+`signoff/pending` (Section 4). A later CI run on a clean clone of cffa969,
+which changes one comment in the converter, ended in `SIGNOFF PASS` for
+both configurations with every figure of signoff's values.csv the same.
 
-The quadrature row is met with little margin: its worst sample reads
-4.92 deg. `make mismatch` (200 fixed-seed samples at tt, commit 2bc2d92,
-schematic converters on the extracted core) reads a mean of 3.37 deg, a
-worst of 8.42 deg and 178 of 200 within 5 deg, with 2.26 to 2.39 deg of
-sigma on each adjacent spacing against the plan's design target of 1.2 deg,
-which is not met; duty reads 49.60 % mean, 0.82 % sigma and 46.83 % worst,
-all 200 within 45 to 55 % (`doc/design_notes.rst`, Section 8).
+The quadrature rows are met with no margin. The locked row's ten samples
+read at most 4.80 deg, and the own row quadrature_24 holds all 24 samples,
+the worst, sample 13, at exactly 5.00 deg. That figure moves by a few
+hundredths of a degree with the current at which the 1 GHz search lands
+within its 0.3 % window: a `signoff sim` run of the same circuit whose
+search started from the older typical set read 5.03 deg at sample 13, one
+of 24 above 5 deg. Each adjacent spacing has 1.65 to 2.24 deg of sigma over
+these 24 samples, the ring's own crossings 1.54 to 1.74 deg and the
+converters 1.54 to 1.69 deg (`doc/design_notes.rst`, entry 1.36).
+`make mismatch SAMPLES=100` on commit cffa969 (100 fixed-seed samples at
+tt, schematic converters on the extracted core) reads a mean of 3.10 deg, a
+worst of 8.28 deg and 94 of 100 within 5 deg, so about one die in 17 would
+miss the limit untrimmed, with 2.01 to 2.17 deg of sigma on each adjacent
+spacing against the plan's design target of 1.2 deg, which is not met;
+duty reads 51.18 % mean, 0.79 % sigma and 53.38 % worst, all 100 within 45
+to 55 % (`doc/design_notes.rst`, Section 8).
 
 The drawn core has its own sign-off, `signoff/core.toml`, whose last line in
 the same CI run is `SIGNOFF PASS`.
@@ -138,7 +148,7 @@ the same CI run is `SIGNOFF PASS`.
 |---|---|---|
 | DRC, KLayout and Magic decks | no error | 0 errors |
 | LVS, netgen | match | match |
-| core_freq_200u: ring frequency at 200 uA, extracted core, converter loads | at least 1.0 GHz | 1.193 GHz at ss_cold |
+| core_freq_200u: ring frequency at 200 uA, extracted core, converter loads | at least 1.0 GHz | 1.196 GHz at ss_cold |
 | fault tail_source_open (a tail source left off vss) | caught | caught by LVS |
 
 ## 3 Use
@@ -189,7 +199,9 @@ not CI steps.
 
 Every row that is not met is listed in `signoff/pending` with its reason,
 its recorded attempts and its best figure, and CI prints that file. No row
-is open: the list is empty. The plan's design target of 1.2 deg of spacing
-sigma over 200 samples is not a row of the specification and is not met
-(2.26 to 2.39 deg); the design notes (entries 1.34 and 1.35) keep the
-attempts and the analysis of what it would take.
+of the specification or of the project is open. The list holds one item of
+the project's own: `.ci/run` takes 200 to 264 CPU-min of user time against
+a budget of 180. The quadrature rows hold with no margin (Section 2), and the plan's
+design target of 1.2 deg of spacing sigma is not a row of the specification
+and is not met; the design notes (entries 1.34 to 1.36) keep the attempts
+and the analysis of what it would take.
