@@ -1,11 +1,13 @@
-bias_op: bias operating point, saturation margins and balanced-point gain
+bias_op: bias operating point, saturation margins and balanced-point gains
 * ==============================================================================
 * bias_op.sp  Bias operating point and delay-cell gain at balance
 * ==============================================================================
 * The cell under test has its input common mode slaved to its own output
 * common mode by an ideal VCVS, so it rests at the balanced point that an
 * enabled ring starts from. The VCVS is a bench instrument, not part of the
-* IP, and sets the common mode only.
+* IP, and sets the common mode only. A second cell, opened at its inputs,
+* sits at the same point and gives the common-mode gain of one cell, whose
+* fourth power is the ring's common-mode loop gain.
 * The device probes exist only in the schematics, so this bench includes the
 * core's cell schematics itself and never runs on the extracted core. Its
 * figures, balanced_gain among them, are schematic figures without the core's
@@ -34,6 +36,11 @@ Ecm  vcm 0 value={(v(outp)+v(outn))/2}
 Vdp  inp vcm dc 0 ac 0.5
 Vdn  inn vcm dc 0 ac -0.5
 XC   inp inn outp outn 0 0 tail itune vbn vdd 0 qvco_delay_cell
+
+* copy opened at its inputs, common-mode drive only
+Ecmo vcmo 0 value={(v(outp)+v(outn))/2}
+Vcm  incm vcmo dc 0 ac 1
+XD   incm incm cmp cmn 0 0 cmtail itune vbn vdd 0 qvco_delay_cell
 
 .control
 echo "bias_op: schematic core cells, not the extracted core"
@@ -65,5 +72,10 @@ ac dec 10 1e3 1e10
 let gain = abs(v(outp) - v(outn))
 meas ac diff_gain find gain at=1e3
 echo "diff_gain_balanced = $&diff_gain"
+let cm = abs((v(cmp) + v(cmn))/2)
+meas ac cm_gain find cm at=1e3
+let cm_loop = cm_gain^4
+echo "cm_gain = $&cm_gain"
+echo "cm_loop_gain = $&cm_loop"
 .endc
 .end

@@ -805,6 +805,94 @@ spacings. Cell 2's crossings run about 0.5 ps early against cell 0's
 (-0.17 to +0.20 deg of the ring's part), and its converter adds about
 0.4 ps.
 
+1.37 Alternating common-mode latch at ss_cold
+---------------------------------------------
+
+Seen: own row latch_release holds the whole VCO at ss_cold, 200 uA, for
+40 ns after en rises with both nodes of cells 0 and 2 at vdd and both nodes
+of cells 1 and 3 at 0.63 V (high = 2), or the reverse (high = 13), through
+200 ohm bench switches, and then asks for steady quadrature within 100 ns of
+the release (``benches/latch.sp``). With high = 13 the ring stayed in that
+state to the end of the run and the restart pulse left it there. With
+high = 2 the restart kick freed it, steady 62.16 ns after the release
+(``signoff sim signoff/qvco.toml latch --corner ss_cold`` on commit
+9b1eac0). A ring of the cell schematics alone (replica bias, 30 fF a node,
+held at the same levels for 20 ns from the operating point) kept both states
+at ss_cold, 120 and 200 uA, and left them at every other corner and at
+20 uA (scratch runs, not kept).
+
+Cause: with both inputs high, each side of a cell carries half the tail.
+Each Vbp device equals its diode, and at L = 0.15 um its current falls
+steeply as its Vsd falls, so the half tail is carried only with the diode's
+help, at an output of 0.643 V at ss_cold, 200 uA (a DC sweep of one cell
+with its inputs tied). That level lies below the next pair's turn-on with
+the tail's headroom, so the next cell is off, both its outputs
+sit at vdd, and the loop of four inverting common-mode stages is a
+flip-flop. The argument that a cell's common-mode gain is below one holds
+only for a switched cell. bias_op now prints the common-mode gain of a cell
+opened at its inputs at the balanced point, and own row cm_loop_gain holds
+its fourth power, the ring's loop gain, to 1: 123 at ss_cold, 200 uA, 16.7
+at ss_hot, 200 uA and 1.38 at tt, 200 uA, 0.85 at ss_cold, 20 uA (cell
+schematics). The restart kick pulls only o0n of cell 0, which is already
+low when cells 0 and 2 are low.
+
+Analysis (DC sweeps of one cell of schematics, inputs tied): a wider pair
+(8 and 12 um) or tail (16/0.25 and 8/0.5 um) left the cell's gain at its
+balanced point at -3.3 to -3.7 at ss_cold, 200 uA, because the balanced
+level only moves down. Vbp devices of 0.3 and 0.5 um (20 to 40 um wide) gave
+-6 to -10, since at equal Vsg they carry far less. Loads twice as wide with
+a tuning diode to match gave -2.4. What raises the level is a Vbp device
+wider than its diode with the sum kept at twice the tuning diode, so the
+tail gain stays 2: at 12/8 um the level is 0.73 V and the ring still
+latched, at 13/7, 14/6 and 15/5 um it is 0.87 to 0.98 V. At 13/7 and 14/6
+the ring of cell schematics left both states at every corner and at 20, 120
+and 200 uA, and the whole VCO of schematics at ss_cold, 200 uA, left them
+24, 3 and 2 ns after the release at 13/7, 14/6 and 15/5 um. But the level
+at which a cell's outputs cross is the same level, one half tail in each
+load, so the ring then crosses nearer vdd.
+
+Attempts, each with the core drawn (DRC and LVS clean) and the 1 GHz
+search over the fixed seeds of row quadrature_24 at tt:
+
+- A. Vbp devices 15/0.15 um as three 5 um fingers and diodes 5/0.15 um as
+  one, in every cell and in the replica. The latch run left both states
+  1.31 and 1.67 ns after the release, and cm_loop_gain read 1.34 at
+  ss_cold, 200 uA. The ring became about a third faster, so 1 GHz fell
+  from about 131 to 94 to 103 uA, and 4 of the first 18 samples missed
+  5 deg (5.08 to 6.27 deg, sample 13 the worst). Over the first 12 samples
+  the converters' part of the spacings rose from 1.19 to 2.04 deg rms to
+  1.50 to 2.40.
+- B. A with the pair at 8/0.15 um, in the cells and the replica:
+  cm_loop_gain at most 0.244 (ss_cold, 200 uA) and a balanced-point
+  differential gain of 4.35 to 9.36 at 20 and 200 uA. The ring's part
+  fell to 1.08 to 1.60 deg rms (1.70 to 1.78 with the present cell), but
+  the converters' part stayed at 1.40 to 2.28, and sample 9 read 5.15 deg
+  among the first 13.
+- C. B with the converter's tail at 15/0.25 um and its first-stage loads
+  at 2.5 and 2.19 um, which gives back the converter current at the new
+  1 GHz current of 101 to 117 uA. The ten locked samples held (at most
+  4.95 deg), but samples 15 and 20 read 5.58 and 6.50 deg among the first
+  22, so row quadrature_24 failed.
+- D. The present cells with the kick also on cell 1's outn kick device,
+  in the ring's schematic and the drawn core, so that the restart path can
+  reach a high node in either state. The latch run left both states 61.45
+  and 63.19 ns after the release, one restart pulse each, and the row
+  latch_release held. Over the 24 seeds every sample read within 0.03 deg
+  of the present circuit, but sample 13 read 5.001 deg against 5.000, so
+  row quadrature_24 failed by that margin.
+
+Fix: none taken. Each attempt that makes the common mode converge moves the
+crossing up and spreads the quadrature more than the rows allow, and the
+kick of attempt D moves the quadrature row's worst sample, which sits
+exactly at its limit, across it. The cells, the converter and the drawn
+core are unchanged, and the rows latch_release (no value at high = 13) and
+cm_loop_gain (123 at ss_cold, 200 uA) stay in ``signoff/pending``, the
+latter with these attempts as its record. The state is reachable at
+ss_cold from 120 to 200 uA, where a ring that enters it with cells 0 and 2
+low stays stopped while en is high. No event of the start-up and restart
+benches enters it. A converter or layout change that gives the quadrature
+rows margin would let attempt D, or B with it, be taken.
+
 2 Simulation cost
 =================
 
