@@ -78,6 +78,19 @@ input crossing and are joined by MIM capacitors of about 50 fF. They hold
 those dips, so the ring tails stay out of triode and follow the replica as
 the supply moves, while the common mode sees none of them.
 
+A switched cell pins both output levels, vdd on its off side and Vbp on its
+on side, so its output common mode does not follow its input. A cell whose
+inputs both sit high instead carries half its tail in each load, and at
+L = 0.15 um each Vbp device then needs its diode's help, at an output of
+0.64 V at ss_cold, 200 uA. That level lies below the next pair's turn-on
+with the tail's headroom, so the ring's common-mode loop gain at its
+balanced point (bias_op, the fourth power of one cell's common-mode gain,
+cell schematics) reaches 123 at ss_cold, 200 uA, 16.7 at ss_hot, 200 uA
+and 1.38 at tt, 200 uA, and stays below one at 20 uA and at the ff
+corners. The specification asks for a common mode that converges around
+the loop, and this is not met at ss_cold from 120 to 200 uA, where the ring
+can hold an alternating common-mode state (Section 3.3).
+
 3.2 Enable and start-up
 -----------------------
 
@@ -106,15 +119,22 @@ start-up from enable and the slowest ring's half period. These time-outs
 and the pulse widths were measured on the enable block alone, in a
 five-corner scratch bench with ck0 stopped that is not kept in the project.
 In the whole VCO the path fired only while the tuning current was absent,
-and never in a normal run (Section 7). No transistor run has needed the
-kick to start the ring. The extracted core's small imbalances start it on
-their own: from the balanced operating point with en high it started in
-3.1 ns, with cell 0 or all four cells shorted by a transmission gate and
-released it started before or without the kick, and with the tuning current
-absent a static differential held the ring unbalanced (design notes, entry
-1.30). The kick and the restart path therefore guard a start-up that the
-simulations could not produce, and the rows show only that they never fire
-in a normal run. While en
+and never in a normal run (Section 7). No start-up needs the kick: the
+extracted core's small imbalances start the ring on their own, from the
+balanced operating point with en high in 3.1 ns, and with cell 0 or all
+four cells shorted by a transmission gate and released before or without
+the kick (design notes, entry 1.30).
+
+At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
+state, with cells 0 and 2 off and both their outputs at vdd while cells 1
+and 3 carry half their tails in each load with both outputs low, or the
+reverse (Section 3.1). No start-up or restart bench enters it. The latch
+bench holds the ring in it after enable and releases it with en high at
+ss_cold, 200 uA. With cells 0 and 2 high the restart kick frees the ring,
+steady 62 ns after the release. With cells 1 and 3 high the kick on o0n
+reaches a node that is already low, and the ring stays stopped with en
+high, restart pulses firing, until en is taken low (own row latch_release,
+not met). While en
 is low both timer sources are off and both timers are clamped to vss, so
 the path draws only leakage. Every phase drives an equal pair of sense
 inverters in the enable block, so ck0 carries no extra load.
@@ -544,9 +564,10 @@ model are SystemVerilog.
 =================
 
 The characteristics below are from the sign-off run that CI made on a clean
-clone of commit 5f106ed (``.ci/run``, which runs ``signoff run
+clone of commit 677ad75 (``.ci/run``, which runs ``signoff run
 signoff/qvco.toml``), whose circuits, benches and configurations are those
-of this datasheet. The run covers tt
+of this datasheet. Every figure that it shares with the earlier CI run of
+5f106ed, whose circuits are the same, reads the same. The run covers tt
 (1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
 -40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures
 come from the extracted core, with the converters, enable block and
@@ -624,6 +645,19 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
      - 
      - 0
      - 0
+     - 
+   * - Steady quadrature after release from an alternating common-mode
+       state, en high
+     - ss_cold, 200 uA; cells 0 and 2 / 1 and 3 held high
+     - 
+     - 
+     - 62.2 / none
+     - ns
+   * - Ring common-mode loop gain at the balanced point, cell schematics
+     - 20 / 200 uA
+     - 
+     - 0.0002 / 1.38
+     - 0.85 / 123
      - 
    * - Duty cycle
      - 1 GHz
@@ -730,7 +764,8 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
      - dBc/Hz
 
 Every row of the specification is met in the sign-off run, and the
-quadrature rows with no margin. The locked row's ten fixed-seed samples
+quadrature rows with no margin. The own rows latch_release and cm_loop_gain
+are not met (Sections 3.1 and 3.3). The locked row's ten fixed-seed samples
 read at most 4.80 deg, and the project's own row over 24 samples holds
 every one, the worst (sample 13) at exactly 5.00 deg. That sample moves by
 a few hundredths of a degree with the current at which the 1 GHz search
@@ -838,9 +873,10 @@ pin.
      - Supply and tuning current ramp in 100 ns with en low
      - settle_us
    * - bias_op
-     - Operating point and a cell at its balanced point, on the core's cell
-       schematics, because it reads device probes
-     - saturation margins, diff_gain_balanced
+     - Operating point, a cell at its balanced point and a copy of it opened
+       at its inputs, on the core's cell schematics, because it reads device
+       probes
+     - saturation margins, diff_gain_balanced, cm_gain, cm_loop_gain
    * - phase_noise
      - Estimate from .noise on a schematic delay cell and the thermal jitter
        expression, at the tuning current that the whole VCO needs for 1 GHz
@@ -867,6 +903,11 @@ pin.
    * - restart_absent
      - Tuning current absent for 200 ns with en high, then 20 uA
      - startup_ns from its return, divide_ratio, restarts
+   * - latch
+     - Whole VCO at ss_cold, 200 uA, both nodes of cells 0 and 2 held at vdd
+       and of cells 1 and 3 at 0.63 V, or the reverse, through 200 ohm
+       bench switches until 40 ns after en rises, then released
+     - startup_ns from the release, restarts
    * - model_blocks
      - The model's bias bench at 25, 60 and 150 uA (Section 5)
      - tail_gain, swing_150u_v and the fitted bias parameters

@@ -931,7 +931,10 @@ on cffa969 42.4 minutes and 264 CPU-min (15834 s) beside a two-core
 bench took about 53 CPU-min of it, the vco bench 35, the three restart
 benches 45, model_fit and supply_step 18 each and reenable 13. The 1 GHz
 search's tolerance (0.3 %) and the run lengths were kept, because they set
-the quadrature figure, which sits at its limit.
+the quadrature figure, which sits at its limit. On 677ad75, which adds the
+latch bench's two runs at ss_cold and bias_op at 200 uA (entry 1.37),
+``.ci/run`` took 29.2 minutes and 209 CPU-min (12556 s) with nothing else
+running, and read every figure that it shares with 5f106ed the same.
 
 3 Corner runs
 =============

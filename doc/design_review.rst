@@ -10,8 +10,9 @@ specification. Cases D1 to D5 came from a review of the first cut's
 netlists, benches and sign-off waveforms, and E1 to E6 from a reading of the
 specification, the plan and the work that followed the first cut. F1 to F6
 came from a review of the drawn core, the model and the counter, run bench
-by bench, P1 from a reading of the plan for the next work, and G1 from a
-run of 24 fixed seeds. Each was shown there with a run or a recomputed
+by bench, P1 from a reading of the plan for the next work, G1 from a
+run of 24 fixed seeds, and H1 from a whole-VCO run held in an alternating
+common-mode state. Each was shown there with a run or a recomputed
 number. The rows marked M are minor
 findings of the same review.
 
@@ -332,6 +333,12 @@ repository and runs in CI, unless the table says that it is not built yet.
      - Converter resized for speed and matching (design notes, entry
        1.36). All 24 hold, the worst at exactly 5.00 deg.
      - Own row quadrature_24.
+   * - H1
+     - Held in an alternating common-mode state at ss_cold, 200 uA, then
+       released, the ring stays stopped with cells 1 and 3 high.
+     - Serious
+     - None: four attempts cost quadrature_24 (design notes, entry 1.37).
+     - Own rows latch_release and cm_loop_gain, both pending.
    * - M1
      - prescaler_load drove the prescaler and its dummy from ideal pulse
        sources.

@@ -11,8 +11,11 @@ The ring has four differential cells with one crossed link. Each cell is an
 NMOS source-coupled pair with a tail current source and symmetric PMOS loads
 (a diode beside a device biased at Vbp), so the swing is one PMOS Vsg at the
 tuning current. A replica half-cell driven by a five-transistor OTA sets the
-tails to twice the tuning current. The common mode of the ring is damped by
-construction and only the differential mode oscillates.
+tails to twice the tuning current. Only the differential mode oscillates
+from every start-up and restart bench. The ring's common-mode loop gain at
+its balanced point is below one at 20 uA and at the fast corners, but
+reaches 123 at ss_cold, 200 uA, where an alternating common-mode state can
+hold the ring stopped (Section 2).
 
 The ring and the replica bias are drawn as one core (`layout/qvco_core.py`),
 and every row of the sign-off run simulates its extracted netlist. The
@@ -62,8 +65,10 @@ supply rail is switched off.
 
 The table below holds every row of the specification and the project's own
 rows as judged by the sign-off run that CI made on a clean clone of commit
-5f106ed (`.ci/run`, which runs `signoff run signoff/qvco.toml`), whose
-circuits, benches and configurations are those of this tree. The transistor
+677ad75 (`.ci/run`, which runs `signoff run signoff/qvco.toml`), whose
+circuits, benches and configurations are those of this tree. Every figure
+that it shares with the earlier CI runs of 5f106ed and cffa969, whose
+circuits are the same, reads the same in signoff's values.csv. The transistor
 figures come from the extracted core, with the converters, enable block and
 prescaler simulated as schematics with estimated wire loads, so signoff's
 own table labels them "met on the schematic". bias_op and the model's
@@ -103,6 +108,8 @@ where the row has them.
 | restart_step (own): steady quadrature after 200 to 20 and 20 to 200 uA steps, en high | at most 150 ns | 47.4 ns | ss_cold, down step | met |
 | restart_absent (own): steady quadrature after the tuning current returns from 200 ns absent | at most 150 ns | 35.5 ns | ss_cold | met |
 | restart_ramp_function, restart_step_function, restart_absent_function (own) | 15.99 to 16.01 | 16.00 | every corner | met |
+| latch_release (own): steady quadrature after release from an alternating common-mode state, en high | at most 100 ns | no value with cells 1 and 3 high (62.2 ns with cells 0 and 2 high) | ss_cold, 200 uA | not met, pending |
+| cm_loop_gain (own): ring common-mode loop gain at the balanced point, cell schematics | at most 1 | 123 | ss_cold, 200 uA | not met, pending |
 | disabled_phase (own): each phase with en low | at most 50 mV | 0.09 mV | ff_hot | met |
 | disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 28.7 uA | ff_hot, 20 uA | met |
 | disabled_ckdiv (own): ckdiv edges with en low | 0 | 0 | every run | met |
@@ -117,12 +124,29 @@ ring's crossed link drawn straight) fails function_tt, half_width_diode (the
 tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
 (the counter's restart flag held clear) fails counter_bench, and the layout
 fault tail_source_open (below) fails LVS. The last line of the sign-off run of
-the VCO is `SIGNOFF PASS`. The whole of `.ci/run` took 32.1 minutes on 8
-cores and 229 CPU-min of user time, above the budget of 180 CPU-min (200 to
-264 CPU-min over three CI runs of the same circuits), which stays open in
-`signoff/pending` (Section 4). A later CI run on a clean clone of cffa969,
-which changes one comment in the converter, ended in `SIGNOFF PASS` for
-both configurations with every figure of signoff's values.csv the same.
+the VCO is `SIGNOFF OPEN`: every row of the specification is met, and the
+two own rows that fail, latch_release and cm_loop_gain, are listed in
+`signoff/pending` (Section 4). The whole of `.ci/run` took 29.2 minutes on
+8 cores and 209 CPU-min of user time, above the budget of 180 CPU-min (200
+to 264 CPU-min over four CI runs), which stays open in `signoff/pending`.
+
+At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
+state. A cell whose inputs both sit high carries half its tail in each
+load, and there its outputs fall to about 0.64 V, below the next pair's
+turn-on, so that cell is off, both its outputs sit at vdd, and the four
+inverting common-mode stages latch. The ring's common-mode loop gain at its
+balanced point reads 123 at ss_cold, 200 uA, 16.7 at ss_hot, 200 uA and
+1.38 at tt, 200 uA (bias_op, cell schematics), and below one at 20 uA and
+at the ff corners. No start-up or restart bench enters the state. The
+latch bench holds the ring in it after enable and releases it with en high:
+with cells 0 and 2 high the restart kick frees it, steady 62.2 ns after the
+release, but with cells 1 and 3 high the kick on o0n meets a node that is
+already low and the ring stays stopped until en is taken low. Vbp devices
+three times as wide as their diodes, with the input pair doubled, bring the
+loop gain to 0.244 and free both states within 2 ns, and a kick on cell 1
+as well frees both through
+the restart path, but each of these moved the quadrature rows past 5 deg
+(`doc/design_notes.rst`, entry 1.37), so the circuit is unchanged.
 
 The quadrature rows are met with no margin. The locked row's ten samples
 read at most 4.80 deg, and the own row quadrature_24 holds all 24 samples,
@@ -199,9 +223,12 @@ not CI steps.
 
 Every row that is not met is listed in `signoff/pending` with its reason,
 its recorded attempts and its best figure, and CI prints that file. No row
-of the specification or of the project is open. The list holds one item of
-the project's own: `.ci/run` takes 200 to 264 CPU-min of user time against
-a budget of 180. The quadrature rows hold with no margin (Section 2), and the plan's
+of the specification is open. The list holds two own rows, latch_release
+(no value with cells 1 and 3 held high) and cm_loop_gain (123 at ss_cold,
+200 uA), which record that the common mode does not converge around the
+loop at ss_cold from 120 to 200 uA as the specification asks, and one item
+of the project's own: `.ci/run` takes 200 to 264 CPU-min of user time
+against a budget of 180. The quadrature rows hold with no margin (Section 2), and the plan's
 design target of 1.2 deg of spacing sigma is not a row of the specification
 and is not met; the design notes (entries 1.34 to 1.36) keep the attempts
 and the analysis of what it would take.
