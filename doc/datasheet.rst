@@ -485,8 +485,11 @@ is given below.
 
 model_fit runs the model itself in Icarus at 20, 110 and 200 uA, reads its
 frequency from the edges of ck0, and compares it with the whole VCO on the
-extracted core at the same currents. The table below gives the sign-off
-run's figures.
+extracted core at the same set currents. The whole VCO's tuning sink has
+the benches' 1 Mohm in parallel (Section 9), so the transistor column is
+taken with V(itune)/1 Mohm more current than the model runs at, 0.65 to
+1.45 uA at 20 uA, and at 20 uA the errors compare the model with a slightly
+faster ring. The table below gives the sign-off run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -844,10 +847,14 @@ totals 39.1 to 42.8 fF at tt (model bias bench), within the plan's 55 fF.
 
 Every bench is a plain ngspice deck in ``benches/`` or a command bench that
 runs its own decks through the corner's model header. Every bench feeds the
-tuning current from an ideal sink behind 1 Mohm and 1 pF, drives en through a
-sky130_fd_sc_hd__buf_2, loads each phase with a sky130_fd_sc_hd__clkbuf_4 and
-20 fF, and ckdiv and restarted each with a sky130_fd_sc_hd__dfxtp_1 clock
-pin.
+tuning current from an ideal sink with 1 Mohm and 1 pF in parallel to vss,
+so the pin draws V(itune)/1 Mohm more than the set current. At the 20 uA end
+that is 0.65 uA at ss_cold to 1.45 uA at ff_hot (v(itune) of 0.646 to
+1.452 V in the vco bench of the sign-off run of Section 7), 3 to 7 % of
+the current, and the transistor figures labelled 20 uA are taken at that
+higher current. Every bench drives en through a sky130_fd_sc_hd__buf_2,
+loads each phase with a sky130_fd_sc_hd__clkbuf_4 and 20 fF, and ckdiv and
+restarted each with a sky130_fd_sc_hd__dfxtp_1 clock pin.
 
 .. list-table::
    :header-rows: 1
