@@ -37,9 +37,9 @@ Vdp  inp vcm dc 0 ac 0.5
 Vdn  inn vcm dc 0 ac -0.5
 XC   inp inn outp outn 0 0 tail itune vbn vdd 0 qvco_delay_cell
 
-* copy opened at its inputs, common-mode drive only
-Ecmo vcmo 0 value={(v(outp)+v(outn))/2}
-Vcm  incm vcmo dc 0 ac 1
+* copy opened at its inputs, common-mode drive only; vcm carries no ac,
+* since the cell under test is driven differentially
+Vcmac incm vcm dc 0 ac 1
 XD   incm incm cmp cmn 0 0 cmtail itune vbn vdd 0 qvco_delay_cell
 
 .control
