@@ -8,6 +8,7 @@ core_ring: ring frequency at 200 uA with the drawn core and its converter loads
 .include cells/qvco.spice
 .include cells/qvco_core.spice
 .include cells/qvco_enable.spice
+.include cells/qvco_restart_gate.spice
 .include cells/qvco_converter.spice
 .include cells/qvco_prescaler.spice
 .include cells/qvco_tspc_div4.spice

@@ -41,14 +41,17 @@ SPAN          = 0.1
 SLOPE_GUESS   = 0.3
 STEP_LIMITS   = (10e-12, 40e-12)
 
-# start path and restart timer
+# start path and restart timer. The start run holds the phases low, so it
+# ends before the first time-out after en (40 ns at the fastest corner),
+# whose restart pulse would open the tail line again.
 EN_AT         = 2e-9
-START_STOP    = 80e-9
+START_STOP    = 35e-9
 CLOCK_PERIOD  = 2e-9
 CLOCK_EDGE    = 50e-12
 BURSTS        = ((5e-9, 25e-9, 0), (150e-9, 171e-9, 1))
 RESTART_STOP  = 300e-9
 VBN_HELD      = 0.6
+GATE_NETS     = {"fireb": "fireb", "enx": "enx", "vdd": "vdd"}
 
 
 # ------------------------------------------------------------------------------
@@ -299,7 +302,8 @@ def start_deck(corner: bench.Corner, itune: float, wiring, tails) -> str:
         f"Ven en 0 pwl(0 0 {EN_AT:.3e} 0 {EN_AT + 100e-12:.3e} {{vdd}})",
         instance_line("XEN", "XEN", {"en": "en", "ck0": "0", "ck90": "0", "ck180": "0",
                                      "ck270": "0", "vbn": "vbn", "vbn_ring": "vbn_ring",
-                                     "kick": "kick", "enb": "enb", "vdd": "vdd"}),
+                                     "kick": "kick", "enb": "enb", **GATE_NETS}),
+        instance_line("XRG", "XRG", {"enb": "enb", **GATE_NETS}),
         "",
         "* the ring's tail line",
         *held_cells(wiring, tails),
@@ -341,7 +345,8 @@ def restart_deck(corner: bench.Corner) -> str:
         *[clock_source(phase) for phase in range(4)],
         instance_line("XEN", "XEN", {net: net for net in (
             "en", "ck0", "ck90", "ck180", "ck270", "vbn", "vbn_ring", "kick", "enb",
-            "restarted", "vdd")}),
+            "restarted", *GATE_NETS)}),
+        instance_line("XRG", "XRG", {"enb": "enb", **GATE_NETS}),
         "",
         "* wire on the block's outputs",
         *wire_lines({"vbn_ring": "vbn_ring", "kick": "kick", "enb": "enb",

@@ -21,7 +21,8 @@ Citune itune 0 1p
 * core with the loop broken, ring enabled on the gate line
 XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep sense kick vdd 0
 + qvco_core
-XEN vdd 0 0 0 0 vbn vbn_ring kick enb restarted vdd 0 qvco_enable
+XEN vdd 0 0 0 0 vbn vbn_ring kick enb restarted fireb enx vdd 0 qvco_enable
+XRG enb enx fireb vdd 0 qvco_restart_gate
 Lbreak vrep sense 1g
 Cinject sense stim 1
 Vstim stim 0 dc 0 ac 1

@@ -8,8 +8,8 @@
 .subckt qvco itune en ck0 ck90 ck180 ck270 ckdiv restarted vdd vss
 
 * enable, kick and restart path
-XEN   en ck0 ck90 ck180 ck270 vbn vbn_ring kick enb restarted vdd vss
-+ qvco_enable
+XEN   en ck0 ck90 ck180 ck270 vbn vbn_ring kick enb restarted fireb enx
++ vdd vss qvco_enable
 
 * ring and replica bias
 XCORE o0p o0n o1p o1n o2p o2n o3p o3n itune vbn vbn_ring vrep vrep kick
@@ -28,6 +28,11 @@ XPRE   ck0 ckdiv enb vdd vss qvco_prescaler
 XPD90  ck90  vdd vss qvco_prescaler_dummy
 XPD180 ck180 vdd vss qvco_prescaler_dummy
 XPD270 ck270 vdd vss qvco_prescaler_dummy
+
+* restart half of the enable block's input NAND, placed last, because the
+* kit draws each device's mismatch in netlist order and a device placed
+* earlier would move every later device's fixed-seed draw
+XRG   enb enx fireb vdd vss qvco_restart_gate
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -3,14 +3,20 @@
 * ==============================================================================
 
 .subckt qvco_enable en ck0 ck90 ck180 ck270 vbn vbn_ring kick enb restarted
-+ vdd vss
++ fireb enx vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable buffer and tail gate-line switch
 * ------------------------------------------------------------------------------
 
-XI1N enb    en     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enb = not (en and not fire), a NAND whose fire half is qvco_restart_gate.
+* A restart pulse takes enb high as en low would, so the tail gate line opens
+* and is clamped, and the kick at the pulse's end starts the ring from the
+* state that enable starts it from. A kick alone cannot move a ring held in
+* an alternating common-mode state whose kicked node is already low.
+XI1N enb    en     enx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um in series with the restart gate's 4 um pulls enb down as one 2 um device
 XI1P enb    en     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enb carries the switch PMOS, the gate-line clamp, the second inverter, the
@@ -30,14 +36,13 @@ XSWP vbn_ring enb    vbn vbn sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 * effect that otherwise leaves it below threshold there.
 XSWG vbn_ring enb    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* holds the ring tails off while en is low
+* holds the ring tails off while en is low and through a restart pulse
 
 * ------------------------------------------------------------------------------
 * Kick one-shot
 * ------------------------------------------------------------------------------
 * arm = en and not fire, so the one-shot fires on enable and again at the end
-* of every restart pulse. The gate-line switch stays on en_buf and never
-* opens during a restart.
+* of every restart pulse, as the gate line closes again.
 
 XAR1 arm    enb    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -129,9 +134,10 @@ XTSW tsrc enb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 * switches both sources
 
-* The clamps let go about 4 ns after en rises. Released at once, the timer
-* took the drain share of a source's 70 fF channel as it formed, fell 0.35 V
-* below vss, and the first time-out after enable ran 60 % long.
+* The clamps let go a few ns after en rises and after each restart pulse.
+* Released at once, the timer took the drain share of a source's 70 fF
+* channel as it formed, fell 0.35 V below vss, and the first time-out after
+* enable ran 60 % long.
 XH1N hold en_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XH1P hold en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -191,9 +197,12 @@ XTR4 trip qb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Restart pulse
 * ------------------------------------------------------------------------------
-* l1 is trip inverted through a slow stage, so fire = trip and l1 lasts that
-* stage. late, one stage later, clears both timers and holds them until l1
-* has recovered, so each trip fires once.
+* fire = trip and l1. The pulse takes enb high, so hold clamps both timers,
+* trip falls and the pulse ends before l1 has left its level: the kick
+* follows restarted by 2.1 ns at tt and 1.3 to 3.7 ns over the corners. hold
+* keeps the timers clear for about 2 ns more (tt), so each trip fires once.
+* l1, trip inverted through a slow stage, and late, one stage later, would
+* end the pulse and clear the timers by themselves.
 
 XL1N l1   trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42

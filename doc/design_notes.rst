@@ -881,17 +881,79 @@ search over the fixed seeds of row quadrature_24 at tt:
   of the present circuit, but sample 13 read 5.001 deg against 5.000, so
   row quadrature_24 failed by that margin.
 
-Fix: none taken. Each attempt that makes the common mode converge moves the
-crossing up and spreads the quadrature more than the rows allow, and the
-kick of attempt D moves the quadrature row's worst sample, which sits
-exactly at its limit, across it. The cells, the converter and the drawn
-core are unchanged, and the rows latch_release (no value at high = 13) and
-cm_loop_gain (123 at ss_cold, 200 uA) stay in ``signoff/pending``, the
-latter with these attempts as its record. The state is reachable at
-ss_cold from 120 to 200 uA, where a ring that enters it with cells 0 and 2
-low stays stopped while en is high. No event of the start-up and restart
-benches enters it. A converter or layout change that gives the quadrature
-rows margin would let attempt D, or B with it, be taken.
+- E. The input pair as nfet_01v8_lvt at 4/0.15 um, analysed with bias_op
+  at ss_cold, 200 uA on the cell schematics and not drawn: the cell tail's
+  saturation margin rose only from -57 to -46 mV and cm_loop_gain fell
+  from 123 to 119, because at half the tail the pair's Vgs is set by its
+  current density more than by its threshold.
+
+Fix: the restart path now starts a stopped ring as enable does. enb is a
+NAND of en and the restart pulse's complement (``cells/qvco_enable.spice``
+with its fire half in ``cells/qvco_restart_gate.spice``), so each restart
+pulse opens the tail gate line, clamps it to vss, turns the prescaler's
+rail off and clears the timers as en low would, and the kick fires as the
+pulse ends. Whatever state the ring stopped in, it restarts from every
+cell off. Because enb now clamps the timers through hold during the pulse,
+the pulse ends sooner: the kick follows restarted by 2.07 ns at tt (3.10 ns
+before) and 1.29 to 3.71 ns over the corners, and the time-outs are
+unchanged at 57.4 ns (tt) and 35.2 to 93.2 ns (``signoff sim
+signoff/qvco.toml model_params`` at each corner). The model's start bench
+holds the phases low, so its restart pulse now reopened the tail line and
+T_START read 67.9 ns. That run now ends at 35 ns, before the first
+time-out, and T_START reads 5.83 ns at tt (5.84 before). The latch bench at ss_cold, 200 uA, on the extracted core then
+left both states at the first restart pulse, steady 66.69 ns (high = 2)
+and 68.72 ns (high = 13) after the release, and row latch_release holds
+(``signoff sim signoff/qvco.toml latch --corner ss_cold`` with the
+shielded core of entry 1.38). The fire half is placed last in the top
+cell, because the kit draws each device's mismatch in netlist order: with
+the gate inside the enable block every later device took another draw,
+and the 24 seeds read 0.78 to 6.41 deg with two above 5 deg, the spread of
+entry 1.36 on other dies rather than an effect of the gate. Placed last,
+with the core as it was, every sample moved by at most 0.05 deg, but
+sample 13 read 5.001 and 5.015 deg in two versions of the gate, because
+the row sat on its limit. Entry 1.38 gives it margin.
+
+The ring's common-mode loop gain is unchanged, so the state is still
+stable between restart pulses, for up to one time-out (57 ns at tt), and
+row cm_loop_gain stays in ``signoff/pending`` with attempts A to C and E as
+its record. The state is reachable at ss_cold from 120 to 200 uA, and no
+event of the start-up and restart benches enters it.
+
+1.38 Cell-edge coupling between gate lines
+------------------------------------------
+
+Seen: with no mismatch the quadrature error at 1 GHz, tt, was 0.46 deg, and
+the spacings alternated short and long (-0.25, +0.34, -0.40, +0.30 deg),
+the ring's own crossings -0.18, +0.21, -0.19, +0.16 deg. With the core's
+schematic in place of its extraction the ring's part was within 0.002 deg
+(``signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples 0
+--schematic``).
+
+Cause: every cell's gate lines run up the link channel 0.88 um from its own
+output lines and 0.88 um from the neighbouring cell's gate line. At the
+edge between cells 0 and 1 that neighbour pair is o3p and o0p, 135 deg
+apart, and at the edge between cells 3 and 2 it is o2n and o1n, 45 deg
+apart, while the other edges face a dummy's or the replica's rail lines.
+The extraction read 0.553 fF between o0p and o3p against 0.32 to 0.35 fF
+between five of the other six pairs 135 deg apart (o0p to o1n 0.438 fF),
+and 0.258 fF between o1n and o2n. Weighted by one minus the cosine of each
+phase difference, the couplings give each cell a load (the mean of its two
+nodes) whose sums over cells 1 and 2 and over cells 3 and 0 differ by
+0.32 fF. Against about 41 fF a node that predicts ring spacings of -0.17
+and +0.17 deg, as seen.
+
+Fix: a vss line in met1 at every cell edge, halfway between the
+neighbouring gate lines and tied to a channel shield (``layout/qvco_core.py``),
+so every gate line faces a rail on its outer side. The devices and their
+order in the extracted netlist are unchanged, so every mismatch sample keeps
+its draws. The edge couplings are gone (o0p to o3p 0.356 fF), each node
+gained about 0.16 fF to vss, and the same sums differ by 0.04 fF. DRC and
+LVS are clean. With the restart gate of entry 1.37 the nominal quadrature
+error fell to 0.27 deg, the ring's part to within 0.05 deg, and the 24
+seeds of row quadrature_24 read 0.66 to 4.87 deg (sample 13 the worst), the
+ten locked samples at most 4.63 deg (``signoff sim signoff/qvco.toml
+vco_1ghz --corner tt --samples 24``). The converters' part of the nominal
+spacings, -0.03, +0.16, -0.17 and +0.04 deg, is left.
 
 2 Simulation cost
 =================

@@ -334,11 +334,11 @@ repository and runs in CI, unless the table says that it is not built yet.
        1.36). All 24 hold, the worst at exactly 5.00 deg.
      - Own row quadrature_24.
    * - H1
-     - Held in an alternating common-mode state at ss_cold, 200 uA, then
-       released, the ring stays stopped with cells 1 and 3 high.
+     - Released from an alternating common-mode state at ss_cold, 200 uA,
+       the ring stayed stopped with cells 1 and 3 high.
      - Serious
-     - None: four attempts cost quadrature_24 (design notes, entry 1.37).
-     - Own rows latch_release and cm_loop_gain, both pending.
+     - Restart pulses turn the ring off as en low does (entry 1.37).
+     - Own rows latch_release, met, and cm_loop_gain, pending.
    * - M1
      - prescaler_load drove the prescaler and its dummy from ideal pulse
        sources.

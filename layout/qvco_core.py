@@ -394,6 +394,16 @@ CENTRE  = X_REP + MID
 
 cells = [delay_cell(X_LEFT + i * PITCH, role, slots) for i, (role, slots) in enumerate(ROW)]
 
+# A vss line at every cell edge, halfway between the neighbours' gate lines,
+# so every gate line faces a rail on its outer side. Left facing each other,
+# C0's inn (o3p) and C1's inp (o0p) lines, 135 deg apart, and C3's inn (o2n)
+# and C2's inp (o1n) lines, 45 deg apart, load the cells unequally, and the
+# phases alternate by about 0.2 deg.
+for i in range(1, len(ROW)):
+    x = X_LEFT + i * PITCH
+    box("m1", x - LINE // 2, Y_PAD_IN - 145, x + LINE // 2, V_TOP)
+    via1(x, track_y(SHIELDS[1]))
+
 # channel extents: every node's track as long as the longest link; the left
 # edge lines and the Vbp drop keep clear of the shields' end
 reach = {}
