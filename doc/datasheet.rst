@@ -13,8 +13,9 @@ Two converters, on ring cells 0 and 2, give CMOS clocks at 0, 90, 180 and
 prescaler divides ck0 by 16 for the on-chip frequency counter of the test
 mode.
 
-A restart path re-fires the start-up kick whenever ck0 stops for about
-50 ns while en is high, and reports each restart on the restarted pin. The
+A restart path starts the ring again as enable does whenever ck0 stops for
+about 50 ns while en is high, and reports each restart on the restarted
+pin. The
 test-mode counter (Section 4) counts ckdiv over 256 periods of the tester's
 10 MHz reference and screens the die's tuning range against two pin-set
 thresholds. A real-number model in SystemVerilog (Section 5), fitted from
@@ -57,8 +58,9 @@ The top cell ``qvco`` has the ports below.
      - ck0 divided by 16, held low while en is low
    * - restarted
      - output
-     - A pulse of 1.8 to 4.8 ns each time the restart path re-fires the
-       kick, low while en is low. It drives the counter's restart flag.
+     - A pulse each time the restart path restarts the ring, followed by
+       the kick 1.3 to 3.7 ns after its rise, low while en is low. It drives
+       the counter's restart flag.
 
 3 Operation
 ===========
@@ -89,7 +91,8 @@ cell schematics) reaches 123 at ss_cold, 200 uA, 16.7 at ss_hot, 200 uA
 and 1.38 at tt, 200 uA, and stays below one at 20 uA and at the ff
 corners. The specification asks for a common mode that converges around
 the loop, and this is not met at ss_cold from 120 to 200 uA, where the ring
-can hold an alternating common-mode state (Section 3.3).
+can hold an alternating common-mode state until the restart path starts it
+again (Section 3.3).
 
 3.2 Enable and start-up
 -----------------------
@@ -111,30 +114,34 @@ The kick fires on the rising edge of en. A ring that stops while en stays
 high, or that never starts because en rose before the supply or the tuning
 current, is started again by the restart path in the enable block. Two
 timers watch ck0, one while it is low and one while it is high, and each is
-cleared by the other level. A timer that runs out raises restarted for one
-slow stage and re-fires the kick as the pulse ends, and both timers then
-start again. The time-out is 57 ns at tt and 35 to 93 ns over the corners
-(40 to 100 ns for the first time-out after en rises), above the longest
-start-up from enable and the slowest ring's half period. These time-outs
-and the pulse widths were measured on the enable block alone, in a
-five-corner scratch bench with ck0 stopped that is not kept in the project.
-In the whole VCO the path fired only while the tuning current was absent,
-and never in a normal run (Section 7). No start-up needs the kick: the
-extracted core's small imbalances start the ring on their own, from the
-balanced operating point with en high in 3.1 ns, and with cell 0 or all
-four cells shorted by a transmission gate and released before or without
-the kick (design notes, entry 1.30).
+cleared by the other level. A timer that runs out raises restarted, and for
+the length of that pulse the block acts as if en were low: the tail gate
+line opens and is clamped to vss, the prescaler's rail is switched off and
+both timers are cleared. The kick fires as the pulse ends, so the ring
+starts from every cell off, as from enable, whatever state it stopped in,
+and both timers then start again. The kick follows the rise of restarted by
+2.1 ns at tt and 1.3 to 3.7 ns over the corners, and the time-out is 57 ns
+at tt and 35 to 93 ns over the corners, above the longest start-up from
+enable and the slowest ring's half period (the model's restart bench on the
+enable block alone, ``signoff sim signoff/qvco.toml model_params`` at each
+corner). The first time-out after en rises is 40 to 100 ns, from a five-
+corner scratch bench with ck0 stopped that is not kept in the project. In
+the whole VCO the path fired only while the tuning current was absent or the
+ring was held stopped, and never in a normal run (Section 7). No start-up
+needs the kick: the extracted core's small imbalances start the ring on
+their own, from the balanced operating point with en high in 3.1 ns, and
+with cell 0 or all four cells shorted by a transmission gate and released
+before or without the kick (design notes, entry 1.30).
 
 At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
 state, with cells 0 and 2 off and both their outputs at vdd while cells 1
 and 3 carry half their tails in each load with both outputs low, or the
 reverse (Section 3.1). No start-up or restart bench enters it. The latch
-bench holds the ring in it after enable and releases it with en high at
-ss_cold, 200 uA. With cells 0 and 2 high the restart kick frees the ring,
-steady 62 ns after the release. With cells 1 and 3 high the kick on o0n
-reaches a node that is already low, and the ring stays stopped with en
-high, restart pulses firing, until en is taken low (own row latch_release,
-not met). While en
+bench holds the ring in either state after enable and releases it with en
+high at ss_cold, 200 uA, and the first restart pulse frees it, steady
+66.7 ns (cells 0 and 2 high) and 68.7 ns (cells 1 and 3 high) after the
+release (own row latch_release). A ring that enters the state stays stopped
+until that pulse, for up to one time-out. While en
 is low both timer sources are off and both timers are clamped to vss, so
 the path draws only leakage. Every phase drives an equal pair of sense
 inverters in the enable block, so ck0 carries no extra load.
@@ -465,22 +472,22 @@ is given below.
      - 0.92
      - mV
    * - C_NODE
-     - 40.8
+     - 41.0
      - fF
    * - K_DELAY
      - 6.51
      - 
    * - K_SLOPE
-     - -0.014
+     - -0.009
      - per GHz
    * - T_START
-     - 5.84
+     - 5.83
      - ns
    * - T_RESTART
-     - 57.3
+     - 57.4
      - ns
    * - T_PULSE
-     - 3.10
+     - 2.07
      - ns
 
 model_fit runs the model itself in Icarus at 20, 110 and 200 uA, reads its
@@ -499,25 +506,25 @@ faster ring. The table below gives the sign-off run's figures.
      - Extracted core, 20 / 110 / 200 uA (GHz)
      - Worst error (%)
    * - tt
-     - 0.1873 / 0.8596 / 1.4243
-     - 0.1916 / 0.8579 / 1.4329
-     - 2.21
+     - 0.1868 / 0.8566 / 1.4189
+     - 0.1910 / 0.8550 / 1.4279
+     - 2.23
    * - ss_cold
-     - 0.1494 / 0.7279 / 1.2478
-     - 0.1468 / 0.7279 / 1.1962
-     - 4.31
+     - 0.1490 / 0.7253 / 1.2422
+     - 0.1464 / 0.7254 / 1.1916
+     - 4.25
    * - ss_hot
-     - 0.2281 / 0.9358 / 1.4719
-     - 0.2316 / 0.9311 / 1.4636
-     - 1.48
+     - 0.2274 / 0.9324 / 1.4662
+     - 0.2308 / 0.9277 / 1.4582
+     - 1.49
    * - ff_cold
-     - 0.2252 / 0.9234 / 1.3938
-     - 0.2364 / 0.9362 / 1.4519
+     - 0.2248 / 0.9208 / 1.3893
+     - 0.2360 / 0.9339 / 1.4474
      - 4.73
    * - ff_hot
-     - 0.2883 / 1.1688 / 1.8366
-     - 0.3014 / 1.1727 / 1.8779
-     - 4.36
+     - 0.2874 / 1.1647 / 1.8298
+     - 0.3005 / 1.1690 / 1.8712
+     - 4.37
 
 The tuning curve below draws the model at the five corners as lines and
 the extracted core's three points of each corner as markers (``make plots``,
@@ -566,19 +573,17 @@ model are SystemVerilog.
 7 Characteristics
 =================
 
-The characteristics below are from the sign-off run that CI made on a clean
-clone of commit 677ad75 (``.ci/run``, which runs ``signoff run
-signoff/qvco.toml``), whose circuits, benches and configurations are those
-of this datasheet. Every figure that it shares with the earlier CI run of
-5f106ed, whose circuits are the same, reads the same. The run covers tt
-(1.80 V, 27 C), ss_cold and ss_hot (1.62 V,
--40 and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures
-come from the extracted core, with the converters, enable block and
-prescaler as schematics with estimated wire loads. signoff labels them
-"schematic" because those blocks have no layout. The 100-sample rows come
-from ``make mismatch SAMPLES=100`` on commit cffa969, whose circuits are
-those of 5f106ed (design notes, Section 8). The model's figures come from the model
-in Icarus, and the counter's from logic simulation and the routed netlist.
+The characteristics below are from ``signoff run signoff/qvco.toml`` on
+commit 3e1cb73, whose circuits, benches and configurations are those of this
+datasheet. The run covers tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40
+and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures come
+from the extracted core, with the converters, enable block and prescaler as
+schematics with estimated wire loads. signoff labels them "schematic"
+because those blocks have no layout. The 100-sample rows come from ``make
+mismatch SAMPLES=100`` on commit cffa969, before the restart gate and the
+cell-edge lines (design notes, Section 8). The model's figures come from the
+model in Icarus, and the counter's from logic simulation and the routed
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -592,20 +597,20 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Frequency
      - itune = 20 uA
      - 0.147
-     - 0.192
+     - 0.191
      - 0.301
      - GHz
    * - Frequency
      - itune = 200 uA
-     - 1.196
-     - 1.433
-     - 1.878
+     - 1.192
+     - 1.428
+     - 1.871
      - GHz
    * - Tuning current for 1 GHz
      - 
-     - 90.1
-     - 131.3
-     - 159.2
+     - 90.5
+     - 131.8
+     - 160.0
      - uA
    * - Divide ratio, ckdiv
      - 20, 110 and 200 uA
@@ -616,32 +621,32 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Start-up from enable
      - 20 / 200 uA
      - 
-     - 10.0 / 2.0
-     - 24.8 / 7.7
+     - 10.1 / 2.0
+     - 21.3 / 7.6
      - ns
    * - Start-up after en low for 20 ns
      - 200 uA
      - 
-     - 2.03
-     - 6.79
+     - 2.01
+     - 7.61
      - ns
    * - Steady quadrature after a 100 ns supply ramp, en high
      - 20 uA
      - 
-     - 8.9
-     - 15.5
+     - 9.0
+     - 19.1
      - ns
    * - Steady quadrature after a tuning step, en high
      - 200 to 20 / 20 to 200 uA
      - 
-     - 16.8 / 5.7
-     - 47.4 / 9.1
+     - 17.2 / 5.8
+     - 47.4 / 9.2
      - ns
    * - Steady quadrature after the tuning current returns
      - 200 ns absent, then 20 uA
      - 
-     - 19.5
-     - 35.5
+     - 20.0
+     - 63.7
      - ns
    * - Restart pulses in a normal run
      - vco and reenable benches
@@ -654,7 +659,7 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
      - ss_cold, 200 uA; cells 0 and 2 / 1 and 3 held high
      - 
      - 
-     - 62.2 / none
+     - 66.7 / 68.7
      - ns
    * - Ring common-mode loop gain at the balanced point, cell schematics
      - 20 / 200 uA
@@ -666,7 +671,7 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
      - 1 GHz
      - 49.96
      - 51.2
-     - 53.05
+     - 53.02
      - %
    * - Duty cycle, 100 mismatch samples
      - 1 GHz, tt
@@ -677,20 +682,20 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Quadrature error, nominal
      - 1 GHz
      - 
-     - 0.45
-     - 0.57
+     - 0.26
+     - 0.29
      - deg
    * - Quadrature error, 10 mismatch samples
      - 1 GHz, tt
-     - 0.97
+     - 0.82
      - 
-     - 4.80
+     - 4.63
      - deg
    * - Quadrature error, 24 mismatch samples
      - 1 GHz, tt; 24 of 24 at most 5 deg
-     - 0.68
-     - 3.08 (sigma 1.21)
-     - 5.00
+     - 0.66
+     - 2.98 (sigma 1.21)
+     - 4.87
      - deg
    * - Spacing sigma, each adjacent pair, 24 samples
      - 1 GHz, tt
@@ -719,7 +724,7 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Power
      - 1 GHz
      - 
-     - 8.51
+     - 8.53
      - 
      - mW
    * - Headroom of the supply current below six tuning currents plus 20 uA,
@@ -750,35 +755,37 @@ in Icarus, and the counter's from logic simulation and the routed netlist.
    * - Model against extracted core
      - 20, 110, 200 uA
      - 
-     - 2.21
+     - 2.23
      - 4.73
      - %
    * - Counter against the model's count
      - counter_tb, typical set
      - 
-     - 0.96
+     - 0.78
      - 
      - counts
    * - Phase noise at 1 MHz, estimate from .noise
      - 1 GHz
      - 
-     - -89.0
+     - -89.05
      - 
      - dBc/Hz
 
-Every row of the specification is met in the sign-off run, and the
-quadrature rows with no margin. The own rows latch_release and cm_loop_gain
-are not met (Sections 3.1 and 3.3). The locked row's ten fixed-seed samples
-read at most 4.80 deg, and the project's own row over 24 samples holds
-every one, the worst (sample 13) at exactly 5.00 deg. That sample moves by
-a few hundredths of a degree with the current at which the 1 GHz search
-lands within its 0.3 % window, and a run whose search started elsewhere
-read 5.03 deg there. Each adjacent spacing has 1.65 to 2.24 deg of sigma
-over the 24 samples, of which the ring's own crossings carry 1.54 to
-1.74 deg and the converters 1.54 to 1.69 deg (design notes, entry 1.36),
-so the plan's design target of 1.2 deg is not met. Over 100 samples 6 read
-more than 5 deg (worst 8.28 deg), so about one die in 17 would miss the
-limit untrimmed.
+Every row of the specification is met in the sign-off run. The own row
+cm_loop_gain is not met (Section 3.1). The locked row's ten fixed-seed
+samples read at most 4.63 deg, and the project's own row over 24 samples
+holds every one, the worst (sample 13) at 4.87 deg. A sample moves by a few
+hundredths of a degree with the current at which the 1 GHz search lands
+within its 0.3 % window. Each adjacent spacing has 1.65 to 2.24 deg of sigma
+over the 24 samples, of which the ring's own crossings carry 1.53 to
+1.73 deg and the converters 1.53 to 1.68 deg, so the plan's design target of
+1.2 deg is not met. The 100-sample rows predate the cell-edge lines of
+Section 8, which removed about 0.2 deg of alternating spacing error without
+changing the spread. Over those 100 samples 6 read more than 5 deg (worst
+8.28 deg), so about one die in 17 would miss the limit untrimmed. After
+200 ns without its tuning current the ring took 63.7 ns at ff_cold to run
+steady, because a restart pulse fell inside its start-up and started it
+again from every cell off.
 The crossed corners are kept in the design notes (Section 7).
 The curves below come from the same run (``make plots``). The four phases
 at 1 GHz, tt, are shown over the last 3 ns of the converged run of the
@@ -804,7 +811,10 @@ end, in the order dummy, cell 0, cell 1, replica, cell 3, cell 2, dummy, so
 the replica sees a ring cell's surroundings and the ring cells lie
 symmetric about it. The links between the cells run in a channel of met2
 tracks, each between vss shields, and the crossed link and the straight
-links have equal lengths and equal neighbours. The OTA's input pair is
+links have equal lengths and equal neighbours. A vss line at every cell
+edge lies between the neighbouring cells' gate lines, so each gate line
+faces a rail on its outer side and the four cells carry equal loads
+(design notes, entry 1.38). The OTA's input pair is
 common-centroid with dummies, and the tuning diode with its decoupling, the
 tail capacitors and the Vbn MIM capacitors lie below the row. Every port is
 labelled on metal in the top cell. ``layout/plot_core.py`` draws the picture
@@ -814,7 +824,7 @@ below from the GDS.
    :alt: qvco_core layout
 
 signoff/core.toml judges the drawn core alone. The table below gives its
-results from the sign-off run of that configuration in the same CI run.
+results from the sign-off run of that configuration on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -826,21 +836,21 @@ results from the sign-off run of that configuration in the same CI run.
    * - LVS (netgen against the core's schematics)
      - match
    * - Extraction
-     - capacitance only, 216 fF of wiring in all
+     - capacitance only, 219 fF of wiring in all
    * - Area
      - 1866 um2
    * - Ring frequency at 200 uA, converter loads (core_freq_200u, at least
        1.0 GHz)
-     - 1.196 GHz at ss_cold, 1.433 at tt, 1.463 at ss_hot, 1.452 at
-       ff_cold, 1.878 at ff_hot
+     - 1.192 GHz at ss_cold, 1.428 at tt, 1.458 at ss_hot, 1.447 at
+       ff_cold, 1.871 at ff_hot
    * - Planted layout fault tail_source_open (a tail source left off the
        vss rail)
      - caught by LVS
 
-The extraction is capacitance only. Each ring node carries 7.43 to 7.46 fF of
+The extraction is capacitance only. Each ring node carries 7.60 to 7.63 fF of
 the core's own wiring, against a design budget of 5 fF (design notes,
 Section 6). With its converter and the estimated top-level wire a node
-totals 39.1 to 42.8 fF at tt (model bias bench), within the plan's 55 fF.
+totals 39.3 to 42.9 fF at tt (model bias bench), within the plan's 55 fF.
 
 9 Verification
 ==============

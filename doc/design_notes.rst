@@ -913,6 +913,13 @@ with the core as it was, every sample moved by at most 0.05 deg, but
 sample 13 read 5.001 and 5.015 deg in two versions of the gate, because
 the row sat on its limit. Entry 1.38 gives it margin.
 
+A restart now costs a start-up when it meets a ring that is already
+starting. In ``signoff run signoff/qvco.toml`` on commit 3e1cb73 row
+restart_absent read 63.65 ns at ff_cold (32.79 ns before): the tuning
+current returned 24.8 ns before a restart pulse, which fell inside the
+ring's start-up and started it again from every cell off. The other
+corners moved by under 0.6 ns, and the row allows 150 ns.
+
 The ring's common-mode loop gain is unchanged, so the state is still
 stable between restart pulses, for up to one time-out (57 ns at tt), and
 row cm_loop_gain stays in ``signoff/pending`` with attempts A to C and E as
@@ -997,13 +1004,18 @@ the quadrature figure, which sits at its limit. On 677ad75, which adds the
 latch bench's two runs at ss_cold and bias_op at 200 uA (entry 1.37),
 ``.ci/run`` took 29.2 minutes and 209 CPU-min (12556 s) with nothing else
 running, and read every figure that it shares with 5f106ed the same.
+``signoff run signoff/qvco.toml`` on commit 3e1cb73, in a working tree on
+8 cores with nothing else running, took 2456 s for its rows and 151 s for
+its planted faults.
 
 3 Corner runs
 =============
 
 The tables below are from the sign-off run that CI made on a clean clone of
 commit 5f106ed (``.ci/run``, which runs ``signoff run signoff/qvco.toml``),
-on the extracted core with the other blocks as schematics. signoff's tables
+on the extracted core with the other blocks as schematics. They predate the
+restart gate and the cell-edge lines of entries 1.37 and 1.38, and were not
+rerun; the README and the datasheet give the rows from the later run. signoff's tables
 label these figures "schematic", because the converters, enable block and
 prescaler have no layout. The first table holds the vco bench at both
 tuning ends. fall_residual_pct is how far a falling ring node still lies

@@ -15,14 +15,14 @@ tails to twice the tuning current. Only the differential mode oscillates
 from every start-up and restart bench. The ring's common-mode loop gain at
 its balanced point is below one at 20 uA and at the fast corners, but
 reaches 123 at ss_cold, 200 uA, where an alternating common-mode state can
-hold the ring stopped (Section 2).
+hold the ring stopped until the restart path starts it again (Section 2).
 
 The ring and the replica bias are drawn as one core (`layout/qvco_core.py`),
 and every row of the sign-off run simulates its extracted netlist. The
 converters, the enable block and the prescaler are simulated as schematics
-with estimated wire loads. A restart path in the enable block re-fires the
-start-up kick when ck0 stops for 57 ns at tt (35 to 93 ns over the corners)
-while en is high. The test
+with estimated wire loads. A restart path in the enable block starts the
+ring again as enable does when ck0 stops for 57 ns at tt (35 to 93 ns over
+the corners) while en is high. The test
 mode's frequency counter (`rtl/qvco_counter.sv`, sky130_fd_sc_hd, through the
 kit's stock OpenROAD flow) counts ckdiv over 256 periods of the tester's
 10 MHz reference, and its self-checking bench runs around a real-number
@@ -64,11 +64,8 @@ supply rail is switched off.
 ## 2 Results
 
 The table below holds every row of the specification and the project's own
-rows as judged by the sign-off run that CI made on a clean clone of commit
-677ad75 (`.ci/run`, which runs `signoff run signoff/qvco.toml`), whose
-circuits, benches and configurations are those of this tree. Every figure
-that it shares with the earlier CI runs of 5f106ed and cffa969, whose
-circuits are the same, reads the same in signoff's values.csv. The transistor
+rows as judged by `signoff run signoff/qvco.toml` on commit 3e1cb73, whose
+circuits, benches and configurations are those of this tree. The transistor
 figures come from the extracted core, with the converters, enable block and
 prescaler simulated as schematics with estimated wire loads, so signoff's
 own table labels them "met on the schematic". bias_op and the model's
@@ -81,34 +78,34 @@ where the row has them.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_tt, function: divide ratio of the whole circuit | 15.99 to 16.01 | 16.00 | every run | met |
-| freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.196 GHz | ss_cold | met |
-| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.301 GHz | ff_hot | met |
-| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 24.8 ns | ss_cold, 20 uA | met |
-| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 4.80 deg | tt, sample 5 | met, 10 of 10 |
-| duty: each phase at 1 GHz | 45 to 55 % | 53.05 % | ss_cold | met |
+| freq_200u: frequency at 200 uA | at least 1.0 GHz | 1.192 GHz | ss_cold | met |
+| freq_20u: frequency at 20 uA | at most 0.5 GHz | 0.3005 GHz | ff_hot | met |
+| startup: rail-to-rail quadrature after enable, settled common mode | at most 30 ns | 21.3 ns | ff_cold, 20 uA | met |
+| quadrature: worst adjacent-phase error, 10 mismatch samples, 1 GHz | at most 5 deg | 4.63 deg | tt, sample 5 | met, 10 of 10 |
+| duty: each phase at 1 GHz | 45 to 55 % | 53.02 % | ss_cold | met |
 | supply: shift for a 100 mV supply step at 800 MHz | at most 2 % | 0.96 % | ff_cold | met |
-| power at 1 GHz | at most 10 mW | 8.51 mW | tt | met |
+| power at 1 GHz | at most 10 mW | 8.53 mW | tt | met |
 | loop_stability: replica loop phase margin | at least 45 deg | 83.9 deg | ss_hot, 20 uA | met |
 | bias_startup: bias settling after a supply ramp | at most 2 us | 0.022 us | ss_hot, 20 uA | met |
 | model: model against extracted core at 20, 110, 200 uA | at most 5 % | 4.73 % | ff_cold, 20 uA | met |
 | counter_bench: counter bench failures | 0 | 0 of 179 checks | logic | met |
-| counter_count: count against the model | at most 1 | 0.96 | typical set | met |
+| counter_count: count against the model | at most 1 | 0.78 | typical set | met |
 | counter_reset: unknown outputs after reset | 0 | 0 | logic | met |
 | counter_setup: setup slack, slow and fast, 5 % derate | at least 0 ns | 1.073 ns | flow | met |
 | counter_hold: hold slack, slow and fast, 5 % derate | at least 0 ns | 0.133 ns | flow | met |
 | counter_route: routing and design-rule violations | 0 | 0 | routed | met |
-| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.02 dBc/Hz | tt | met |
-| quadrature_24 (own): worst adjacent-phase error, 24 mismatch samples, 1 GHz | at most 5 deg | 5.00 deg | tt, sample 13 | met at the limit, 24 of 24 |
+| phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.05 dBc/Hz | tt | met |
+| quadrature_24 (own): worst adjacent-phase error, 24 mismatch samples, 1 GHz | at most 5 deg | 4.87 deg | tt, sample 13 | met, 24 of 24 |
 | balanced_gain (own): cell gain at balance, 20 uA, cell schematics | at least 2 | 2.99 | ff_hot | met |
 | function_mid (own): divide ratio at 110 uA | 15.99 to 16.01 | 16.00 | every corner | met |
-| low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | -7.75 % | ss_hot, 20 uA | met |
-| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 6.79 ns | ss_cold | met |
+| low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | -7.79 % | ss_hot, 20 uA | met |
+| reenable (own): start-up after en is low for 20 ns at 200 uA | at most 30 ns | 7.61 ns | ss_cold | met |
 | restarts_vco, restarts_reenable (own): restart pulses in a normal run | 0 | 0 | every run | met |
-| restart_ramp (own): steady quadrature after a 100 ns supply ramp, en high, 20 uA | at most 150 ns | 15.5 ns | ff_cold | met |
+| restart_ramp (own): steady quadrature after a 100 ns supply ramp, en high, 20 uA | at most 150 ns | 19.1 ns | ff_cold | met |
 | restart_step (own): steady quadrature after 200 to 20 and 20 to 200 uA steps, en high | at most 150 ns | 47.4 ns | ss_cold, down step | met |
-| restart_absent (own): steady quadrature after the tuning current returns from 200 ns absent | at most 150 ns | 35.5 ns | ss_cold | met |
+| restart_absent (own): steady quadrature after the tuning current returns from 200 ns absent | at most 150 ns | 63.7 ns | ff_cold | met |
 | restart_ramp_function, restart_step_function, restart_absent_function (own) | 15.99 to 16.01 | 16.00 | every corner | met |
-| latch_release (own): steady quadrature after release from an alternating common-mode state, en high | at most 100 ns | no value with cells 1 and 3 high (62.2 ns with cells 0 and 2 high) | ss_cold, 200 uA | not met, pending |
+| latch_release (own): steady quadrature after release from either alternating common-mode state, en high | at most 100 ns | 68.7 ns (cells 1 and 3 high) | ss_cold, 200 uA | met |
 | cm_loop_gain (own): ring common-mode loop gain at the balanced point, cell schematics | at most 1 | 123 | ss_cold, 200 uA | not met, pending |
 | disabled_phase (own): each phase with en low | at most 50 mV | 0.09 mV | ff_hot | met |
 | disabled_current (own): six tuning currents plus 20 uA less the current with en low | at least 0 uA | 28.7 uA | ff_hot, 20 uA | met |
@@ -125,54 +122,56 @@ tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
 (the counter's restart flag held clear) fails counter_bench, and the layout
 fault tail_source_open (below) fails LVS. The last line of the sign-off run of
 the VCO is `SIGNOFF OPEN`: every row of the specification is met, and the
-two own rows that fail, latch_release and cm_loop_gain, are listed in
-`signoff/pending` (Section 4). The whole of `.ci/run` took 29.2 minutes on
-8 cores and 209 CPU-min of user time, above the budget of 180 CPU-min (200
-to 264 CPU-min over four CI runs), which stays open in `signoff/pending`.
+own row that fails, cm_loop_gain, is listed in `signoff/pending`
+(Section 4). The whole of `.ci/run` took 27.5 to 42.4 minutes on 8 cores and
+200 to 264 CPU-min of user time over the CI runs of commits 448e317 to
+776bd97, above the budget of 180 CPU-min, which stays open in
+`signoff/pending`.
 
 At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
-state. A cell whose inputs both sit high carries half its tail in each
-load, and there its outputs fall to about 0.64 V, below the next pair's
-turn-on, so that cell is off, both its outputs sit at vdd, and the four
-inverting common-mode stages latch. The ring's common-mode loop gain at its
-balanced point reads 123 at ss_cold, 200 uA, 16.7 at ss_hot, 200 uA and
-1.38 at tt, 200 uA (bias_op, cell schematics), and below one at 20 uA and
-at the ff corners. No start-up or restart bench enters the state. The
-latch bench holds the ring in it after enable and releases it with en high:
-with cells 0 and 2 high the restart kick frees it, steady 62.2 ns after the
-release, but with cells 1 and 3 high the kick on o0n meets a node that is
-already low and the ring stays stopped until en is taken low. Vbp devices
-three times as wide as their diodes, with the input pair doubled, bring the
-loop gain to 0.244 and free both states within 2 ns, and a kick on cell 1
-as well frees both through
-the restart path, but each of these moved the quadrature rows past 5 deg
-(`doc/design_notes.rst`, entry 1.37), so the circuit is unchanged.
+state. A cell whose inputs both sit high carries half its tail in each load,
+and there its outputs fall to about 0.64 V, below the next pair's turn-on,
+so that cell is off, both its outputs sit at vdd, and the four inverting
+common-mode stages latch. The ring's common-mode loop gain at its balanced
+point reads 123 at ss_cold, 200 uA, 16.7 at ss_hot, 200 uA and 1.38 at tt,
+200 uA (bias_op, cell schematics), and below one at 20 uA and at the ff
+corners, so own row cm_loop_gain is not met. No start-up or restart bench
+enters the state. A ring stopped in it, or in any other state, with en high
+is started again by the restart path: each restart pulse turns the ring's
+tails off as en low does, and the kick at its end starts the ring from every
+cell off. A pulse that falls inside a start-up starts it over, which is why
+restart_absent reads 63.7 ns at ff_cold. The latch bench holds the ring in
+either state after enable and releases it with en high at ss_cold, 200 uA,
+and the first restart pulse frees it, steady 66.7 ns (cells 0 and 2 high)
+and 68.7 ns (cells 1 and 3 high) after the release. Vbp devices three times
+as wide as their diodes, with the input pair doubled, bring the loop gain to
+0.244, but the ring then crosses nearer vdd and the quadrature rows fail
+(`doc/design_notes.rst`, entry 1.37).
 
-The quadrature rows are met with no margin. The locked row's ten samples
-read at most 4.80 deg, and the own row quadrature_24 holds all 24 samples,
-the worst, sample 13, at exactly 5.00 deg. That figure moves by a few
-hundredths of a degree with the current at which the 1 GHz search lands
-within its 0.3 % window: a `signoff sim` run of the same circuit whose
-search started from the older typical set read 5.03 deg at sample 13, one
-of 24 above 5 deg. Each adjacent spacing has 1.65 to 2.24 deg of sigma over
-these 24 samples, the ring's own crossings 1.54 to 1.74 deg and the
-converters 1.54 to 1.69 deg (`doc/design_notes.rst`, entry 1.36).
-`make mismatch SAMPLES=100` on commit cffa969 (100 fixed-seed samples at
-tt, schematic converters on the extracted core) reads a mean of 3.10 deg, a
-worst of 8.28 deg and 94 of 100 within 5 deg, so about one die in 17 would
-miss the limit untrimmed, with 2.01 to 2.17 deg of sigma on each adjacent
-spacing against the plan's design target of 1.2 deg, which is not met;
-duty reads 51.18 % mean, 0.79 % sigma and 53.38 % worst, all 100 within 45
-to 55 % (`doc/design_notes.rst`, Section 8).
+The quadrature rows are met, the locked row's ten samples at most 4.63 deg
+and the own row quadrature_24's 24 samples at most 4.87 deg (sample 13). A
+vss line at each cell edge of the drawn core keeps neighbouring cells' gate
+lines from coupling, which would make the phases alternate by about 0.2 deg
+(`doc/design_notes.rst`, entry 1.38), and the nominal error is 0.26 deg.
+Each adjacent spacing has 1.65 to 2.24 deg of sigma over these 24 samples,
+the ring's own crossings 1.53 to 1.73 deg and the converters 1.53 to 1.68
+deg. `make mismatch SAMPLES=100` on commit cffa969, before the cell-edge
+lines (100 fixed-seed samples at tt, schematic converters on the extracted
+core), reads a mean of 3.10 deg, a worst of 8.28 deg and 94 of 100 within 5
+deg, so about one die in 17 would miss the limit untrimmed, with 2.01 to
+2.17 deg of sigma on each adjacent spacing against the plan's design target
+of 1.2 deg, which is not met; duty reads 51.18 % mean, 0.79 % sigma and
+53.38 % worst, all 100 within 45 to 55 % (`doc/design_notes.rst`, Section
+8).
 
 The drawn core has its own sign-off, `signoff/core.toml`, whose last line in
-the same CI run is `SIGNOFF PASS`.
+a run on the same commit is `SIGNOFF PASS`.
 
 | Row or check (core.toml) | Limit | Result |
 |---|---|---|
 | DRC, KLayout and Magic decks | no error | 0 errors |
 | LVS, netgen | match | match |
-| core_freq_200u: ring frequency at 200 uA, extracted core, converter loads | at least 1.0 GHz | 1.196 GHz at ss_cold |
+| core_freq_200u: ring frequency at 200 uA, extracted core, converter loads | at least 1.0 GHz | 1.192 GHz at ss_cold |
 | fault tail_source_open (a tail source left off vss) | caught | caught by LVS |
 
 ## 3 Use
@@ -223,12 +222,11 @@ not CI steps.
 
 Every row that is not met is listed in `signoff/pending` with its reason,
 its recorded attempts and its best figure, and CI prints that file. No row
-of the specification is open. The list holds two own rows, latch_release
-(no value with cells 1 and 3 held high) and cm_loop_gain (123 at ss_cold,
-200 uA), which record that the common mode does not converge around the
-loop at ss_cold from 120 to 200 uA as the specification asks, and one item
-of the project's own: `.ci/run` takes 200 to 264 CPU-min of user time
-against a budget of 180. The quadrature rows hold with no margin (Section 2), and the plan's
-design target of 1.2 deg of spacing sigma is not a row of the specification
-and is not met; the design notes (entries 1.34 to 1.36) keep the attempts
-and the analysis of what it would take.
+of the specification is open. The list holds one own row, cm_loop_gain (123
+at ss_cold, 200 uA), which records that the common mode does not converge
+around the loop at ss_cold from 120 to 200 uA as the specification asks,
+though the restart path frees a ring held in that state, and one item of
+the project's own: `.ci/run` takes 200 to 264 CPU-min of user time against a
+budget of 180. The plan's design target of 1.2 deg of spacing sigma is not
+a row of the specification and is not met; the design notes (entries 1.34
+to 1.36) keep the attempts and the analysis of what it would take.
