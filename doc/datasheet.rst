@@ -252,8 +252,8 @@ The counter's ports are listed below.
    * - restarted
      - input
      - 1
-     - pulse of 1.8 to 4.8 ns
-     - The VCO's restart path re-fired the kick
+     - pulse of about 2 ns at tt (Section 3.3)
+     - The VCO's restart path restarted the ring
    * - count
      - output
      - 12

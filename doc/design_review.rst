@@ -90,8 +90,9 @@ repository and runs in CI, unless the table says that it is not built yet.
    * - R7
      - A ring stopped while en is high is never restarted.
      - Serious
-     - A missing-edge detector in the enable block re-fires the kick after
-       35 to 93 ns without a ck0 edge and raises restarted. Vbp and Vbn keep
+     - A missing-edge detector in the enable block restarts the ring as
+       enable does after 35 to 93 ns without a ck0 edge and raises
+       restarted. Vbp and Vbn keep
        their decoupling, because after the 200 to 20 uA step Vbn settles
        within about 3 ns of Vbp and the ring never stopped at any corner.
      - Own rows restart_ramp, restart_step and restart_absent with their
