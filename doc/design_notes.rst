@@ -890,28 +890,28 @@ search over the fixed seeds of row quadrature_24 at tt:
 Fix: the restart path now starts a stopped ring as enable does. enb is a
 NAND of en and the restart pulse's complement (``cells/qvco_enable.spice``
 with its fire half in ``cells/qvco_restart_gate.spice``), so each restart
-pulse opens the tail gate line, clamps it to vss, turns the prescaler's
-rail off and clears the timers as en low would, and the kick fires as the
-pulse ends. Whatever state the ring stopped in, it restarts from every
-cell off. Because enb now clamps the timers through hold during the pulse,
-the pulse ends sooner: the kick follows restarted by 2.07 ns at tt (3.10 ns
-before) and 1.29 to 3.71 ns over the corners, and the time-outs are
-unchanged at 57.4 ns (tt) and 35.2 to 93.2 ns (``signoff sim
-signoff/qvco.toml model_params`` at each corner). The model's start bench
-holds the phases low, so its restart pulse now reopened the tail line and
-T_START read 67.9 ns. That run now ends at 35 ns, before the first
-time-out, and T_START reads 5.83 ns at tt (5.84 before). The latch bench at ss_cold, 200 uA, on the extracted core then
-left both states at the first restart pulse, steady 66.69 ns (high = 2)
-and 68.72 ns (high = 13) after the release, and row latch_release holds
-(``signoff sim signoff/qvco.toml latch --corner ss_cold`` with the
-shielded core of entry 1.38). The fire half is placed last in the top
-cell, because the kit draws each device's mismatch in netlist order: with
-the gate inside the enable block every later device took another draw,
-and the 24 seeds read 0.78 to 6.41 deg with two above 5 deg, the spread of
-entry 1.36 on other dies rather than an effect of the gate. Placed last,
-with the core as it was, every sample moved by at most 0.05 deg, but
-sample 13 read 5.001 and 5.015 deg in two versions of the gate, because
-the row sat on its limit. Entry 1.38 gives it margin.
+pulse opens the tail gate line, clamps it to vss, turns the prescaler's rail
+off and clears the timers as en low would, and the kick fires as the pulse
+ends. Whatever state the ring stopped in, it restarts from every cell off.
+Because enb now clamps the timers through hold during the pulse, the pulse
+ends sooner: the kick follows restarted by 2.07 ns at tt (3.10 ns before)
+and 1.29 to 3.71 ns over the corners, and the time-outs are unchanged at
+57.4 ns (tt) and 35.2 to 93.2 ns (``signoff sim signoff/qvco.toml
+model_params`` at each corner). The model's start bench holds the phases
+low, so its restart pulse now reopened the tail line and T_START read 67.9
+ns. That run now ends at 35 ns, before the first time-out, and T_START reads
+5.83 ns at tt (5.84 before). The latch bench at ss_cold, 200 uA, on the
+extracted core then left both states at the first restart pulse, steady
+66.69 ns (high = 2) and 68.72 ns (high = 13) after the release, and row
+latch_release holds (``signoff sim signoff/qvco.toml latch --corner
+ss_cold`` with the shielded core of entry 1.38). The fire half is placed
+last in the top cell, because the kit draws each device's mismatch in
+netlist order: with the gate inside the enable block every later device took
+another draw, and the 24 seeds read 0.78 to 6.41 deg with two above 5 deg,
+the spread of entry 1.36 on other dies rather than an effect of the gate.
+Placed last, with the core as it was, every sample moved by at most 0.05
+deg, but sample 13 read 5.001 and 5.015 deg in two versions of the gate,
+because the row sat on its limit. Entry 1.38 gives it margin.
 
 A restart now costs a start-up when it meets a ring that is already
 starting. In ``signoff run signoff/qvco.toml`` on commit 3e1cb73 row
@@ -1006,7 +1006,12 @@ latch bench's two runs at ss_cold and bias_op at 200 uA (entry 1.37),
 running, and read every figure that it shares with 5f106ed the same.
 ``signoff run signoff/qvco.toml`` on commit 3e1cb73, in a working tree on
 8 cores with nothing else running, took 2456 s for its rows and 151 s for
-its planted faults.
+its planted faults. ``.ci/run`` on a clean clone of 79da156 took 47.7
+minutes and 347 CPU-min (20820 s) with nothing else running and read every
+figure of that run the same. The machine ran slower then: pytest took
+4.72 s against 3.97 s and the core's five core_ring runs 147 s against
+90 s in the run of 776bd97, while one core_ring run at tt took 77.0 s for
+the core of 776bd97 and 81.5 s for that of 79da156, side by side.
 
 3 Corner runs
 =============

@@ -123,10 +123,13 @@ tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
 fault tail_source_open (below) fails LVS. The last line of the sign-off run of
 the VCO is `SIGNOFF OPEN`: every row of the specification is met, and the
 own row that fails, cm_loop_gain, is listed in `signoff/pending`
-(Section 4). The whole of `.ci/run` took 27.5 to 42.4 minutes on 8 cores and
-200 to 264 CPU-min of user time over the CI runs of commits 448e317 to
-776bd97, above the budget of 180 CPU-min, which stays open in
-`signoff/pending`.
+(Section 4). `.ci/run` on a clean clone of commit 79da156, whose circuits,
+benches and configurations are those of this tree, read every figure in
+values.csv the same as that run, for both configurations, and ended with
+exit 0. It took
+47.7 minutes on 8 cores and 347 CPU-min of user time, and earlier CI runs
+took 200 to 264 CPU-min, above the budget of 180 CPU-min, which stays open
+in `signoff/pending`.
 
 At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
 state. A cell whose inputs both sit high carries half its tail in each load,
@@ -226,7 +229,7 @@ of the specification is open. The list holds one own row, cm_loop_gain (123
 at ss_cold, 200 uA), which records that the common mode does not converge
 around the loop at ss_cold from 120 to 200 uA as the specification asks,
 though the restart path frees a ring held in that state, and one item of
-the project's own: `.ci/run` takes 200 to 264 CPU-min of user time against a
+the project's own: `.ci/run` takes 200 to 347 CPU-min of user time against a
 budget of 180. The plan's design target of 1.2 deg of spacing sigma is not
 a row of the specification and is not met; the design notes (entries 1.34
 to 1.36) keep the attempts and the analysis of what it would take.
