@@ -51,7 +51,6 @@ CLOCK_EDGE    = 50e-12
 BURSTS        = ((5e-9, 25e-9, 0), (150e-9, 171e-9, 1))
 RESTART_STOP  = 300e-9
 VBN_HELD      = 0.6
-GATE_NETS     = {"fireb": "fireb", "enx": "enx", "vdd": "vdd"}
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +82,17 @@ def instance_line(name: str, top: str, nets: dict[str, str]) -> str:
     mapped = [nets.get(net, "0" if net == "vss" else f"{name.lower()}_{net}")
               for net in words[:-1]]
     return f"{name} {' '.join(mapped)} {words[-1]}"
+
+
+def enable_lines(nets: dict[str, str]) -> list[str]:
+    """The enable block and its restart gate, which the top cell places apart.
+
+    The two share enb, its pull-down node and fireb, so a bench that takes
+    the block takes the gate with it.
+    """
+    shared = {net: net for net in ("enb", "enx", "fireb", "vdd")}
+    return [instance_line("XEN", "XEN", {**nets, **shared}),
+            instance_line("XRG", "XRG", shared)]
 
 
 def converter_line(name: str, inp: str, inn: str, vbn: str, en: str = "vdd") -> str:
@@ -300,10 +310,8 @@ def start_deck(corner: bench.Corner, itune: float, wiring, tails) -> str:
     """The enable block switching the tail line on, phases held low."""
     lines = supply_lines(corner, "model_blocks: start path from enable", itune) + [
         f"Ven en 0 pwl(0 0 {EN_AT:.3e} 0 {EN_AT + 100e-12:.3e} {{vdd}})",
-        instance_line("XEN", "XEN", {"en": "en", "ck0": "0", "ck90": "0", "ck180": "0",
-                                     "ck270": "0", "vbn": "vbn", "vbn_ring": "vbn_ring",
-                                     "kick": "kick", "enb": "enb", **GATE_NETS}),
-        instance_line("XRG", "XRG", {"enb": "enb", **GATE_NETS}),
+        *enable_lines({"en": "en", "ck0": "0", "ck90": "0", "ck180": "0", "ck270": "0",
+                       "vbn": "vbn", "vbn_ring": "vbn_ring", "kick": "kick"}),
         "",
         "* the ring's tail line",
         *held_cells(wiring, tails),
@@ -343,10 +351,8 @@ def restart_deck(corner: bench.Corner) -> str:
         f"Vbn vbn 0 {VBN_HELD}",
         f"Ven en 0 pwl(0 0 {EN_AT:.3e} 0 {EN_AT + 100e-12:.3e} {{vdd}})",
         *[clock_source(phase) for phase in range(4)],
-        instance_line("XEN", "XEN", {net: net for net in (
-            "en", "ck0", "ck90", "ck180", "ck270", "vbn", "vbn_ring", "kick", "enb",
-            "restarted", *GATE_NETS)}),
-        instance_line("XRG", "XRG", {"enb": "enb", **GATE_NETS}),
+        *enable_lines({net: net for net in (
+            "en", "ck0", "ck90", "ck180", "ck270", "vbn", "vbn_ring", "kick", "restarted")}),
         "",
         "* wire on the block's outputs",
         *wire_lines({"vbn_ring": "vbn_ring", "kick": "kick", "enb": "enb",
