@@ -574,16 +574,17 @@ model are SystemVerilog.
 =================
 
 The characteristics below are from ``signoff run signoff/qvco.toml`` on
-commit 3e1cb73, whose circuits, benches and configurations are those of this
-datasheet. The run covers tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40
-and 110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures come
-from the extracted core, with the converters, enable block and prescaler as
-schematics with estimated wire loads. signoff labels them "schematic"
-because those blocks have no layout. The 100-sample rows come from ``make
-mismatch SAMPLES=100`` on commit cffa969, before the restart gate and the
-cell-edge lines (design notes, Section 8). The model's figures come from the
-model in Icarus, and the counter's from logic simulation and the routed
-netlist.
+commit 3e1cb73, whose circuits and benches are those of this datasheet.
+The run covers tt (1.80 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and
+110 C) and ff_cold and ff_hot (1.98 V, -40 and 110 C). The figures come
+from the extracted core, with the converters, enable block and prescaler
+as schematics with estimated wire loads. signoff labels them "schematic"
+because those blocks have no layout. The 30-sample row comes from the
+vco_1ghz bench alone on the same circuits (below), and the 100-sample rows
+from ``make mismatch SAMPLES=100`` on commit cffa969, before the restart
+gate and the cell-edge lines (design notes, Section 8). The model's figures
+come from the model in Icarus, and the counter's from logic simulation and
+the routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -703,6 +704,12 @@ netlist.
      - 
      - 2.24
      - deg
+   * - Quadrature error, 30 mismatch samples
+     - 1 GHz, tt; 29 of 30 at most 5 deg, not met
+     - 0.66
+     - 3.12 (sigma 1.52)
+     - 8.46
+     - deg
    * - Quadrature error, 100 mismatch samples
      - 1 GHz, tt; 94 of 100 at most 5 deg
      - 
@@ -771,22 +778,26 @@ netlist.
      - 
      - dBc/Hz
 
-Every row of the specification is met in the sign-off run. The own row
-cm_loop_gain is not met (Section 3.1). The locked row's ten fixed-seed
-samples read at most 4.63 deg, and the project's own row over 24 samples
-holds every one, the worst (sample 13) at 4.87 deg. A sample moves by a few
-hundredths of a degree with the current at which the 1 GHz search lands
-within its 0.3 % window. Each adjacent spacing has 1.65 to 2.24 deg of sigma
-over the 24 samples, of which the ring's own crossings carry 1.53 to
-1.73 deg and the converters 1.53 to 1.68 deg, so the plan's design target of
-1.2 deg is not met. The 100-sample rows predate the cell-edge lines of
-Section 8, which removed about 0.2 deg of alternating spacing error without
-changing the spread. Over those 100 samples 6 read more than 5 deg (worst
-8.28 deg), so about one die in 17 would miss the limit untrimmed. After
-200 ns without its tuning current the ring took 63.7 ns at ff_cold to run
-steady, because a restart pulse fell inside its start-up and started it
-again from every cell off.
-The crossed corners are kept in the design notes (Section 7).
+Quadrature: not met untrimmed. 6 of 100 fixed-seed samples exceed 5 deg
+(worst 8.28 deg), and sample 28 of the own row over 30 samples reads
+8.46 deg, while the 10- and 24-sample rows hold: the locked row's ten
+samples read at most 4.63 deg and the own row over 24 samples at most
+4.87 deg (sample 13). Over the 30 samples each adjacent spacing has 1.7 to
+2.5 deg of sigma, the ring's own crossings 1.5 to 2.0 deg and the
+converters 1.6 to 1.7 deg, against the plan's design target of 1.2 deg,
+which is not met. The 30-sample row
+comes from ``signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples
+30`` on the circuits of this datasheet; its first 24 samples read as in the
+sign-off run. The 100-sample rows predate the cell-edge lines of Section 8,
+which removed about 0.2 deg of alternating spacing error without changing
+the spread. A sample moves by a few hundredths of a degree with the current
+at which the 1 GHz search lands within its 0.3 % window. The own row
+cm_loop_gain is not met either (Section 3.1).
+
+After 200 ns without its tuning current the ring took 63.7 ns at ff_cold
+to run steady, because a restart pulse fell inside its start-up and
+started it again from every cell off. The crossed corners are kept in the
+design notes (Section 7).
 The curves below come from the same run (``make plots``). The four phases
 at 1 GHz, tt, are shown over the last 3 ns of the converged run of the
 tuning search.

@@ -962,6 +962,35 @@ ten locked samples at most 4.63 deg (``signoff sim signoff/qvco.toml
 vco_1ghz --corner tt --samples 24``). The converters' part of the nominal
 spacings, -0.03, +0.16, -0.17 and +0.04 deg, is left.
 
+1.39 Quadrature over 30 fixed seeds
+-----------------------------------
+
+Seen: own row quadrature_30 judges the quadrature figure over samples 1 to
+30 at 1 GHz, tt, each against 5 deg. ``signoff sim signoff/qvco.toml
+vco_1ghz --corner tt --samples 30 -j 8`` on the circuits of entries 1.37 and
+1.38 (16.7 minutes on 8 cores, 122 CPU-min) read samples 1 to 24 as the
+sign-off run of 3e1cb73 (0.66 to 4.87 deg) and sample 28 at 8.46 deg at
+0.997 GHz, with spacings of 98.3, 86.9, 83.5 and 91.3 deg; samples 25 to
+30 other than 28 read 1.62 to 4.14 deg. ``python3 -m measure.mismatch`` on
+the run folder gives a mean of 3.12 deg, sigma 1.52, and 1.69 to 2.54 deg
+of sigma on the four spacings, the ring's own crossings 1.50 to 2.01 deg
+and the converters 1.60 to 1.71 deg. ``make mismatch SAMPLES=100`` on
+commit cffa969 had read 6 of 100 samples over 5 deg (Section 8).
+
+Cause: the spread of entry 1.36. Sample 28 is the ring's: its own
+crossings are spaced 95.9, 88.3, 84.2 and 91.5 deg, and the converters add
++2.4, -1.5, -0.7 and -0.2 deg. A 5 deg worst case on every sample of a
+hundred needs about 1.2 deg of sigma on each spacing, the plan's design
+target. By the area law each part would need about four times its device
+area to reach it together, and much of the 41 fF on each ring node is
+device capacitance that would grow with it, against the 19 % margin of
+freq_200u at ss_cold (an estimate, not run).
+
+No fix: attempts A to C of entry 1.36 are the three recorded attempts. The
+row carries them as out_of_reach and stands in ``signoff/pending`` with its
+best figure, and the README and datasheet say that the quadrature
+requirement is not met untrimmed.
+
 2 Simulation cost
 =================
 

@@ -11,9 +11,9 @@ netlists, benches and sign-off waveforms, and E1 to E6 from a reading of the
 specification, the plan and the work that followed the first cut. F1 to F6
 came from a review of the drawn core, the model and the counter, run bench
 by bench, P1 from a reading of the plan for the next work, G1 from a
-run of 24 fixed seeds, and H1 from a whole-VCO run held in an alternating
-common-mode state. Each was shown there with a run or a recomputed
-number. The rows marked M are minor
+run of 24 fixed seeds, H1 from a whole-VCO run held in an alternating
+common-mode state, and I1 from a run of 30 fixed seeds. Each was shown
+there with a run or a recomputed number. The rows marked M are minor
 findings of the same review.
 
 1 Findings
@@ -332,7 +332,7 @@ repository and runs in CI, unless the table says that it is not built yet.
        (worst 6.75 deg).
      - Serious
      - Converter resized for speed and matching (design notes, entry
-       1.36). All 24 hold, the worst at exactly 5.00 deg.
+       1.36). All 24 hold, the worst at 4.87 deg.
      - Own row quadrature_24.
    * - H1
      - Released from an alternating common-mode state at ss_cold, 200 uA,
@@ -340,6 +340,13 @@ repository and runs in CI, unless the table says that it is not built yet.
      - Serious
      - Restart pulses turn the ring off as en low does (entry 1.37).
      - Own rows latch_release, met, and cm_loop_gain, pending.
+   * - I1
+     - Quadrature over 30 fixed seeds misses at sample 28 (8.46 deg); 6 of
+       100 seeds exceed 5 deg.
+     - Serious
+     - None: spacing sigma about 2 deg against 1.2 needed; three attempts
+       in entry 1.36.
+     - Own row quadrature_30, pending.
    * - M1
      - prescaler_load drove the prescaler and its dummy from ideal pulse
        sources.

@@ -65,7 +65,10 @@ supply rail is switched off.
 
 The table below holds every row of the specification and the project's own
 rows as judged by `signoff run signoff/qvco.toml` on commit 3e1cb73, whose
-circuits, benches and configurations are those of this tree. The transistor
+circuits and benches are those of this tree. Own row quadrature_30 came
+after that run, and its figure is from its own bench run on the same
+circuits (`signoff sim signoff/qvco.toml vco_1ghz --corner tt --samples
+30`), whose first 24 samples read as in the sign-off run. The transistor
 figures come from the extracted core, with the converters, enable block and
 prescaler simulated as schematics with estimated wire loads, so signoff's
 own table labels them "met on the schematic". bias_op and the model's
@@ -96,6 +99,7 @@ where the row has them.
 | counter_route: routing and design-rule violations | 0 | 0 | routed | met |
 | phase_noise (stretch, estimate from .noise) | at most -88 dBc/Hz | -89.05 dBc/Hz | tt | met |
 | quadrature_24 (own): worst adjacent-phase error, 24 mismatch samples, 1 GHz | at most 5 deg | 4.87 deg | tt, sample 13 | met, 24 of 24 |
+| quadrature_30 (own): worst adjacent-phase error, 30 mismatch samples, 1 GHz | at most 5 deg | 8.46 deg | tt, sample 28 | not met, 29 of 30, pending |
 | balanced_gain (own): cell gain at balance, 20 uA, cell schematics | at least 2 | 2.99 | ff_hot | met |
 | function_mid (own): divide ratio at 110 uA | 15.99 to 16.01 | 16.00 | every corner | met |
 | low_level (own): falling node against Vbp one stage delay after the crossing | -10 to 10 % | -7.79 % | ss_hot, 20 uA | met |
@@ -121,15 +125,13 @@ ring's crossed link drawn straight) fails function_tt, half_width_diode (the
 tuning diode drawn at half width) fails model_tail_gain, restart_flag_polarity
 (the counter's restart flag held clear) fails counter_bench, and the layout
 fault tail_source_open (below) fails LVS. The last line of the sign-off run of
-the VCO is `SIGNOFF OPEN`: every row of the specification is met, and the
-own row that fails, cm_loop_gain, is listed in `signoff/pending`
-(Section 4). `.ci/run` on a clean clone of commit 79da156, whose circuits,
-benches and configurations are those of this tree, read every figure in
-values.csv the same as that run, for both configurations, and ended with
-exit 0. It took
-47.7 minutes on 8 cores and 347 CPU-min of user time, and earlier CI runs
-took 200 to 264 CPU-min, above the budget of 180 CPU-min, which stays open
-in `signoff/pending`.
+the VCO is `SIGNOFF OPEN`: the own rows that fail, cm_loop_gain and
+quadrature_30, are listed in `signoff/pending` (Section 4). `.ci/run` on a
+clean clone of commit 79da156, whose circuits and benches are those of this
+tree, read every figure in values.csv the same as that run, for both
+configurations, and ended with exit 0. It took 47.7 minutes on 8 cores and
+347 CPU-min of user time, and earlier CI runs took 200 to 264 CPU-min,
+above the budget of 180 CPU-min, which stays open in `signoff/pending`.
 
 At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
 state. A cell whose inputs both sit high carries half its tail in each load,
@@ -151,21 +153,19 @@ as wide as their diodes, with the input pair doubled, bring the loop gain to
 0.244, but the ring then crosses nearer vdd and the quadrature rows fail
 (`doc/design_notes.rst`, entry 1.37).
 
-The quadrature rows are met, the locked row's ten samples at most 4.63 deg
-and the own row quadrature_24's 24 samples at most 4.87 deg (sample 13). A
-vss line at each cell edge of the drawn core keeps neighbouring cells' gate
-lines from coupling, which would make the phases alternate by about 0.2 deg
-(`doc/design_notes.rst`, entry 1.38), and the nominal error is 0.26 deg.
-Each adjacent spacing has 1.65 to 2.24 deg of sigma over these 24 samples,
-the ring's own crossings 1.53 to 1.73 deg and the converters 1.53 to 1.68
-deg. `make mismatch SAMPLES=100` on commit cffa969, before the cell-edge
-lines (100 fixed-seed samples at tt, schematic converters on the extracted
-core), reads a mean of 3.10 deg, a worst of 8.28 deg and 94 of 100 within 5
-deg, so about one die in 17 would miss the limit untrimmed, with 2.01 to
-2.17 deg of sigma on each adjacent spacing against the plan's design target
-of 1.2 deg, which is not met; duty reads 51.18 % mean, 0.79 % sigma and
-53.38 % worst, all 100 within 45 to 55 % (`doc/design_notes.rst`, Section
-8).
+Quadrature: not met untrimmed. 6 of 100 fixed-seed samples exceed 5 deg
+(worst 8.28 deg), and own row quadrature_30 misses at sample 28 with 8.46
+deg, while the 10- and 24-sample rows hold (at most 4.63 and 4.87 deg). Over
+the 30 samples each adjacent spacing has 1.7 to 2.5 deg of sigma, the ring's
+own crossings 1.5 to 2.0 deg and the converters 1.6 to 1.7 deg, against the
+plan's design target of 1.2 deg, and three recorded attempts did not reach
+it (`doc/design_notes.rst`, entry 1.36). The 100-sample figures come from
+`make mismatch SAMPLES=100` on commit cffa969, before the cell-edge lines
+(fixed seeds at tt, schematic converters on the extracted core;
+`doc/design_notes.rst`, Section 8). A vss line at each cell edge of the
+drawn core keeps neighbouring cells' gate lines from coupling, which would
+make the phases alternate by about 0.2 deg (entry 1.38), and the nominal
+error is 0.26 deg.
 
 The drawn core has its own sign-off, `signoff/core.toml`, whose last line in
 a run on the same commit is `SIGNOFF PASS`.
@@ -224,12 +224,11 @@ not CI steps.
 ## 4 Open items
 
 Every row that is not met is listed in `signoff/pending` with its reason,
-its recorded attempts and its best figure, and CI prints that file. No row
-of the specification is open. The list holds one own row, cm_loop_gain (123
-at ss_cold, 200 uA), which records that the common mode does not converge
-around the loop at ss_cold from 120 to 200 uA as the specification asks,
-though the restart path frees a ring held in that state, and one item of
-the project's own: `.ci/run` takes 200 to 347 CPU-min of user time against a
-budget of 180. The plan's design target of 1.2 deg of spacing sigma is not
-a row of the specification and is not met; the design notes (entries 1.34
-to 1.36) keep the attempts and the analysis of what it would take.
+its recorded attempts and its best figure, and CI prints that file. The list
+holds two own rows and one item of the project's own. quadrature_30 (8.46
+deg at sample 28) records that the quadrature requirement is not met
+untrimmed at every fixed seed (Section 2). cm_loop_gain (123 at ss_cold,
+200 uA) records that the common mode does not converge around the loop at
+ss_cold from 120 to 200 uA as the specification asks, though the restart
+path frees a ring held in that state. `.ci/run` takes 200 to 347 CPU-min of
+user time against a budget of 180.
