@@ -752,39 +752,16 @@ crosses at only 6.6 mV/ps (the rising node at 2.1 mV/ps, the falling one at
 the pair alone leaves about 1.8 ps an edge, 0.9 deg of spacing, at its
 present 5.6 fF on a ring node.
 
-Attempts:
+Attempts, each recorded in its own file:
 
-- A. Other converter structures, in a harness of two converters on ideal
-  ring-like inputs (30 seeds at tt, spacing sigma against 4.9 to 5.7 ps for
-  the converter of entry 1.34 in the same harness): poly-resistor loads
-  (res_high_po, 1.6 to 3 kOhm, under a shared PMOS diode) 6.0 to 23 ps;
-  a resistor-loaded stage ahead of the present first stage 12.9 to
-  16.8 ps; a symmetric decision with crossed NMOS in place of the
-  current-mirror comparators 16 to 18 ps, with 61.5 % duty. Within the
-  headroom at ss_cold a resistor load reaches a gm R of about 1.5, and in
-  every variant the spread grew as the slope at the comparator's output
-  fell (14 mV/ps today, 3 to 8 mV/ps in the variants). None was taken.
-- B. Ring loads of other sizes, on the core's schematic at a fixed 105 uA
-  over seeds 1 to 10. A split with one group's mismatch removed put the
-  ring's 1.78 deg rms on the Vbp devices (1.12 deg), the input pairs
-  (0.91), the tails (0.60) and the diodes (0.20): at mid-swing the diode
-  carries about 0.1 % of the current and the crossing is set by the Vbp
-  device against the tail. Three sizings that keep the tail gain at 2
-  (diode, Vbp device and tuning diode 4/16/10, 10/30/20 and 10/20/15 um)
-  read 2.03, 1.73 and 1.77 deg rms. A 0.18 um device carries 0.14 to 0.53
-  of a 0.15 um one's current over the corners and currents, so a longer
-  load breaks the tail gain. None was taken, and the core is not redrawn.
-- C. The present converter resized for speed and matching with the
-  sensitivity harness: tail 12/0.25 um (1.5 times a ring tail's W/L),
-  diodes 2/0.15 and cross-coupled loads 1.75/0.15 um, comparator PMOS
-  3/0.15 and NMOS mirrors 3/0.45 um, first-inverter NMOS 3/0.2 um. Over
-  the 24 seeds it read 0.70 to 4.92 deg, every sample within 5 deg, but
-  its duty at 1 GHz was 55.00 to 55.11 % at ss_cold against 55 %: the long
-  mirror slows the falling edge. The first inverter's PMOS at 6 um instead
-  of 4 brings ss_cold to 52.95 to 53.05 % (5 um with a 8 um output NMOS gave
-  53.10 to 53.21 %, mirrors at 0.35 um 54.15 to 54.26 %), and moves sample
-  13 from 4.92 to 5.03 deg (both ``signoff sim`` runs whose searches started
-  from the older typical set).
+- A (``doc/attempts/quadrature_a.rst``): other converter structures in a
+  harness of two converters. Every variant spread each spacing more, 6.0
+  to 23 ps against 4.9 to 5.7 ps. None was taken.
+- B (``doc/attempts/quadrature_b.rst``): ring loads of other sizes that
+  keep the tail gain at 2, 1.73 to 2.03 deg rms against 1.78 over ten
+  seeds. None was taken.
+- C (``doc/attempts/quadrature_c.rst``): the present converter resized for
+  speed and matching, taken as the fix below.
 
 Fix: attempt C with the 6 um PMOS is the converter
 (``cells/qvco_converter.spice``). In the sign-off run that CI made on a
@@ -1040,7 +1017,11 @@ minutes and 347 CPU-min (20820 s) with nothing else running and read every
 figure of that run the same. The machine ran slower then: pytest took
 4.72 s against 3.97 s and the core's five core_ring runs 147 s against
 90 s in the run of 776bd97, while one core_ring run at tt took 77.0 s for
-the core of 776bd97 and 81.5 s for that of 79da156, side by side.
+the core of 776bd97 and 81.5 s for that of 79da156, side by side. Row
+quadrature_30 (entry 1.39) adds six samples of the 1 GHz search, about
+24 CPU-min of the 122 that its 30-sample run took, and ``.ci/run`` on a
+clean clone of 109dfd5 took 56.7 minutes and 407 CPU-min (24422 s) with
+nothing else running.
 
 3 Corner runs
 =============

@@ -130,8 +130,10 @@ quadrature_30, are listed in `signoff/pending` (Section 4). `.ci/run` on a
 clean clone of commit 79da156, whose circuits and benches are those of this
 tree, read every figure in values.csv the same as that run, for both
 configurations, and ended with exit 0. It took 47.7 minutes on 8 cores and
-347 CPU-min of user time, and earlier CI runs took 200 to 264 CPU-min,
-above the budget of 180 CPU-min, which stays open in `signoff/pending`.
+347 CPU-min of user time, earlier CI runs took 200 to 264 CPU-min, and one
+on commit 109dfd5, which adds row quadrature_30, 56.7 minutes and 407
+CPU-min, above the budget of 180 CPU-min, which stays open in
+`signoff/pending`.
 
 At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
 state. A cell whose inputs both sit high carries half its tail in each load,
@@ -219,7 +221,7 @@ not CI steps.
 | `measure/` | Waveform measures, the deck builder and the tuning search |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Known-answer tests of the measures, the counter's testbenches, planted faults and test inputs |
-| `doc/` | Datasheet, design review record, design notes, the curve script and plots |
+| `doc/` | Datasheet, design review record, design notes, the records of attempts, the curve script and plots |
 
 ## 4 Open items
 
@@ -230,5 +232,5 @@ deg at sample 28) records that the quadrature requirement is not met
 untrimmed at every fixed seed (Section 2). cm_loop_gain (123 at ss_cold,
 200 uA) records that the common mode does not converge around the loop at
 ss_cold from 120 to 200 uA as the specification asks, though the restart
-path frees a ring held in that state. `.ci/run` takes 200 to 347 CPU-min of
+path frees a ring held in that state. `.ci/run` takes 200 to 407 CPU-min of
 user time against a budget of 180.
