@@ -1021,7 +1021,11 @@ the core of 776bd97 and 81.5 s for that of 79da156, side by side. Row
 quadrature_30 (entry 1.39) adds six samples of the 1 GHz search, about
 24 CPU-min of the 122 that its 30-sample run took, and ``.ci/run`` on a
 clean clone of 109dfd5 took 56.7 minutes and 407 CPU-min (24422 s) with
-nothing else running.
+nothing else running. On 77ff934, which names the three attempts' record
+files as the row's out_of_reach, it took 57.8 minutes and 428 CPU-min
+(25698 s), exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the VCO
+(40 of 42 spec items; quadrature_30 and cm_loop_gain open, pending), with
+every figure of values.csv the same as the run of 109dfd5.
 
 3 Corner runs
 =============

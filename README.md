@@ -132,8 +132,8 @@ tree, read every figure in values.csv the same as that run, for both
 configurations, and ended with exit 0. It took 47.7 minutes on 8 cores and
 347 CPU-min of user time, earlier CI runs took 200 to 264 CPU-min, and one
 on commit 109dfd5, which adds row quadrature_30, 56.7 minutes and 407
-CPU-min, above the budget of 180 CPU-min, which stays open in
-`signoff/pending`.
+CPU-min, and one on 77ff934 57.8 minutes and 428 CPU-min, above the budget
+of 180 CPU-min, which stays open in `signoff/pending`.
 
 At ss_cold from 120 to 200 uA the ring can hold an alternating common-mode
 state. A cell whose inputs both sit high carries half its tail in each load,
@@ -232,5 +232,5 @@ deg at sample 28) records that the quadrature requirement is not met
 untrimmed at every fixed seed (Section 2). cm_loop_gain (123 at ss_cold,
 200 uA) records that the common mode does not converge around the loop at
 ss_cold from 120 to 200 uA as the specification asks, though the restart
-path frees a ring held in that state. `.ci/run` takes 200 to 407 CPU-min of
+path frees a ring held in that state. `.ci/run` takes 200 to 428 CPU-min of
 user time against a budget of 180.
